@@ -1,0 +1,66 @@
+# gladrv build: netlists from xschem, the logic, its synthesis, simulation and the sign-off check.
+# `make test` builds everything from source and runs `signoff run` whole on each configuration in
+# signoff/; only its last line SIGNOFF PASS is a sign-off.
+
+SHELL        := /bin/bash
+PDK_ROOT     ?= /opt/pdk
+KIT_HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+XSCHEMRC     := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LIB_TT       := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+PYTHON       ?= python3
+CELLS        := $(basename $(notdir $(wildcard cells/*.sch)))
+CELL_NETS    := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+RTL          := rtl/ctrl.sv rtl/memctl.sv rtl/gladrv_logic.sv
+CONFIGS      := $(wildcard signoff/*.toml)
+SIGNOFF_CFGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist rtl synth sim unit test plots clean
+
+all: netlist rtl synth
+
+# ---- leaf cells: xschem schematics to SPICE subcircuits ----
+netlist: $(CELL_NETS)
+
+build/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
+	@grep -qi '^\.subckt $* ' $@ && grep -qi '^\.ends' $@ \
+	  || { echo "netlist of $* is missing or cut short: $@"; rm -f $@; exit 1; }
+
+# ---- logic: compiled for ngspice's d_cosim (Icarus), with the kit's functional cell models ----
+rtl: build/rtl/gladrv_logic.vvp
+
+build/rtl/gladrv_logic.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s gladrv_logic -o $@ \
+	  $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v $(RTL) 2>build/rtl/iverilog.log \
+	  || { cat build/rtl/iverilog.log; exit 1; }
+
+# ---- logic as kit cells at transistor level, for the power bench ----
+synth: build/synth/gladrv_logic.spice
+
+build/synth/gladrv_logic.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py
+	@mkdir -p build/synth
+	LIB=$(LIB_TT) TMPDIR=/tmp yosys -c flow/synth.tcl >build/synth/yosys.log 2>&1 \
+	  || { tail -30 build/synth/yosys.log; exit 1; }
+	$(PYTHON) flow/netlist_spice.py build/synth/gladrv_logic.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
+
+# ---- the main job: the whole circuit at typical ----
+sim: all
+	signoff sim signoff/gladrv.toml retain --corner tt
+
+# ---- the project's own tests (measurement code, converters) ----
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# ---- the check: build from source, own tests, then signoff run on each configuration ----
+test: all unit
+	@set -e; for c in $(SIGNOFF_CFGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+# ---- datasheet plots from a retain run at typical (needs matplotlib) ----
+plots:
+	$(PYTHON) docs/plots.py build/signoff/gladrv.sim.retain/spec/retain docs
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+# gladrv: canary-tracked retention supply for a 16x16 6T SRAM macro (SKY130)
+
+gladrv holds the standby rail VDDR of a 16x16 6T SRAM a guarded step above the array's worst data
+retention voltage (DRV), found by closed-loop canary replica feedback: four categories of canary cells,
+each a 6T cell behind a PMOS header whose gate sits at VCTRL = 0, 40, 80 or 120 mV, fail at known steps
+above the array's DRV and track it over process and temperature. A controller calibrates the rail from a
+start code down to the first code at which category c fails, holds it G codes higher, and in standby
+raises the code by one whenever c fails; the code never falls in standby. The retention domain's budget
+is 4 uW. The technique is the one of the thesis proposal on low-voltage SRAM (DRV statistics, canary
+feedback for standby supply scaling; J. Wang with B. Calhoun), sections 2.2, 3.2 and 3.3.
+
+```
+ VREF 0.9V ─┬─ res_xhigh_po string, 45 x 20 mV ──┬─ taps 10..41 ─> 5b tap mux ─> VTGT (0.20..0.82 V)
+            │                                    ├─ taps 13..44 ─> 5b tap mux ─> VSTOP (bleed stop)
+            │                                    └─ taps 0,2,4,6 ─> VCTRL0..3 (0, 40, 80, 120 mV)
+ VDD 1.8V ──┼─ bias (+start-up) ─> OTA (PMOS-in 5T) ─> VG ─> native NMOS follower ─┐
+            ├─ PMOS power switch (wake) ─────────────────────────────────────────┤
+            │                                   cap_mim_m3_1 CR, fixed load IMIN, NMOS bleed ─┤ VDDR
+            │  16x16 6T array + precharge (from VDDR) + write drivers + 16 StrongARM SAs <────┤
+            │  4 canary tiles (3x3, centre cell: header gate VCTRLi, write PMOS) <────────────┘
+            │     └─ Q/QB ─> 4 PMOS-input StrongARM detectors (1.8 V) ─> FAIL[3:0]
+ CLK_AO 1MHz ─> ctrl (calibrate, track, sleep, wake): CODE, SW_ON, BLEED, BOOST, CWR, STROBE
+ CLK 10MHz ──> memctl (decoder, precharge/WL/SAE/write timing, READY gating) <─> A, D, Q, EN, WE
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs the machine's sign-off tool `signoff` (it judges what the project builds; the project
+writes no check of its own for what it checks). `make test` builds everything from source (netlists
+from xschem, the compiled logic, its synthesis), runs the project's own tests, and then `signoff run`
+whole on each configuration in `signoff/`. Only a run whose last line is **SIGNOFF PASS** is signed off;
+SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI
+prints.
+
+## Files
+
+| folder | what |
+|---|---|
+| `cells/` | xschem leaf cells, one block a file, each device's size with its reason |
+| `netlist/` | hand-written levels above: `column`, `array`, `canary_bank`, `regulator`, `gladrv` (top; its body `gladrv_core`) |
+| `rtl/` | SystemVerilog: `ctrl` (CLK_AO), `memctl` (CLK), `gladrv_logic` (both, one input and one output vector for d_cosim) |
+| `benches/` | plain ngspice decks (`retain`, `pm`, `startup`, block benches) and the measurement code of `retain` |
+| `flow/` | synthesis of the logic to kit cells for the transistor-level power bench |
+| `signoff/` | the configuration, the locked copy of the specification's limits, the open items |
+| `tests/` | the project's tests of its own measurement code |
+| `docs/` | review table, design notes, datasheet plots |
+
+## Build and run
+
+```
+make netlist      # xschem leaves to build/cells/*.spice
+make rtl          # the logic compiled for ngspice's d_cosim (Icarus)
+make synth        # the logic as sky130_fd_sc_hd cells (Yosys), SPICE for the power bench
+make sim          # the main job: retain at typical
+make test         # everything from source, own tests, then signoff run on each configuration
+```
