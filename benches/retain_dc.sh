@@ -8,14 +8,19 @@
 # precharge on, word lines and canary write low); the bench's rail source is switched in.
 #
 # Sweep a sets every array cell to the checkerboard, sweep b to its inverse (each cell's two stored
-# values); both set the canary centre cells to 1. The sweep starts at 1.8 V, where the set states are
-# certain, and keeps them by continuation down to where each is lost. Each writes the array supply
-# current and the cell nodes (dc_a.txt / dc_b.txt); then
-# retain_post.py start-code writes start_code.raw, which the deck loads.
+# values); both set the canary centre cells to 1. Each first solves the operating point at a 1.8 V rail
+# (op_a.txt / op_b.txt: the array's supply current at 1.8 V), then sweeps the rail from 0.7 V down in
+# 4 mV steps (dc_a.txt / dc_b.txt), keeping the set states by continuation down to where each is lost;
+# above 0.7 V no cell or canary loses its state, and the sweep's cost is in its points. gmin is 1e-15 S,
+# so that the kit default of 1e-12 S across every junction does not swamp the array's nA leakage; itl1
+# is raised so that each starting point converges from the nodesets without gmin stepping, which drops
+# them and can land a cell on its metastable point. A cell found off its set state at a start fails the
+# run (retain_post.py), so no metastable start goes unseen. Then retain_post.py start-code writes
+# start_code.raw, which the deck loads.
 # Usage (from the deck's .control, in the run folder): sh $ROOT/benches/retain_dc.sh $ROOT
 set -eu
 root=$1
-rm -f dc_a.txt dc_b.txt start_code.raw dc_net.sp
+rm -f dc_a.txt dc_b.txt op_a.txt op_b.txt start_code.raw dc_net.sp
 [ -f run.sp ] || { echo "retain_dc: no run.sp in $(pwd)"; exit 1; }
 
 # the circuit of the run: its control block and final .end removed
@@ -37,26 +42,40 @@ for sweep in a b; do
       r=$((r + 1))
     done
     for i in 0 1 2 3; do echo ".nodeset v(xcan.q$i)=1.8 v(xcan.qb$i)=0"; done
+    echo ".options itl1=1000 gmin=1e-15"
     echo ".control"
     echo "set num_threads=1"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "alter vfctl dc=1.8"
-    echo "dc vforce 1.8 0.04 -0.003"
-    printf "wrdata dc_%s.txt xarr:vddr#branch" "$sweep"
+    # the vectors of both analyses: the array's supply current, every cell, every canary
+    vecs="xarr:vddr#branch"
     r=0
     while [ $r -lt 16 ]; do
       c=0
-      while [ $c -lt 16 ]; do printf " v(xarr.xc%d.xb%d.q) v(xarr.xc%d.xb%d.qb)" $c $r $c $r; c=$((c + 1)); done
+      while [ $c -lt 16 ]; do vecs="$vecs v(xarr.xc$c.xb$r.q) v(xarr.xc$c.xb$r.qb)"; c=$((c + 1)); done
       r=$((r + 1))
     done
-    for i in 0 1 2 3; do printf " v(xcan.q%d) v(xcan.qb%d)" $i $i; done
-    echo
+    for i in 0 1 2 3; do vecs="$vecs v(xcan.q$i) v(xcan.qb$i)"; done
+    echo "op"
+    echo "wrdata op_$sweep.txt $vecs"
+    echo "alter vforce dc=0.7"
+    echo "dc vforce 0.7 0.04 -0.004"
+    echo "wrdata dc_$sweep.txt $vecs"
     echo ".endc"
     echo ".end"
   } > dc_$sweep.sp
-  ngspice -b dc_$sweep.sp > dc_$sweep.log 2>&1 || { echo "retain_dc: sweep $sweep failed, see dc_$sweep.log"; exit 1; }
-  [ -s dc_$sweep.txt ] || { echo "retain_dc: sweep $sweep wrote no data, see dc_$sweep.log"; exit 1; }
+done
+
+# the two sweeps run side by side; each must finish and leave its data
+ngspice -b dc_a.sp > dc_a.log 2>&1 & pid_a=$!
+ngspice -b dc_b.sp > dc_b.log 2>&1 & pid_b=$!
+status=0
+wait $pid_a || { echo "retain_dc: sweep a failed, see dc_a.log"; status=1; }
+wait $pid_b || { echo "retain_dc: sweep b failed, see dc_b.log"; status=1; }
+[ $status -eq 0 ] || exit 1
+for sweep in a b; do
+  [ -s dc_$sweep.txt ] && [ -s op_$sweep.txt ] || { echo "retain_dc: sweep $sweep wrote no data, see dc_$sweep.log"; exit 1; }
 done
 
 python3 "$root/benches/retain_post.py" start-code . > start_code.log 2>&1 \

@@ -2,9 +2,10 @@
 """Measurements of the `retain` bench (whole gladrv circuit, one mismatch instance).
 
 The deck (benches/retain.sp) and its DC part (benches/retain_dc.sh) leave these files in the run folder:
-  dc_a.txt, dc_b.txt  forced-rail DC down-sweeps, every array cell set to the checkerboard (a) and to its
-                      inverse (b), the canary centre cells set to 1 in both, from 1.8 V down; wrdata
-                      with a name header; they hold the array's supply current too
+  op_a.txt, op_b.txt  operating points at a 1.8 V rail, every array cell set to the checkerboard (a) and
+                      to its inverse (b): the array's supply current at 1.8 V
+  dc_a.txt, dc_b.txt  forced-rail DC down-sweeps from 0.7 V in the same two states, the canary centre
+                      cells set to 1 in both; wrdata with a name header; the array's current too
   tran.txt            the transient: calibration, pattern write, standby, wake and read-back
   run.sp              the deck as run (for vdd and the bench's timing parameters)
 
@@ -15,12 +16,16 @@ Two uses:
 
 Definitions (the specification and the architecture):
   DRV of a cell      the rail at which its stored state vanishes (hold SNM = 0) in the down-sweep, the higher
-                     of its two stored values; drv_worst_mv is the highest over the 256 cells
+                     of its two stored values; drv_worst_mv is the highest over the 256 cells. All cells
+                     share the forced rail, so when one cell's state vanishes ngspice may re-solve the
+                     whole circuit and put other, still bistable cells off their states at that rail: a
+                     cell's own figure can then read high, never low. The first loss in the sweep is the
+                     worst cell's own, so drv_worst_mv is exact to the sweep step; no mean is printed.
   static rail of c   the rail at which canary c's centre cell (set to 1) loses its state in the down-sweep
   rail_mv            the held rail: mean of VDDR over the last 5 us before SLEEP falls
   margin_mv          rail_mv - drv_worst_mv
   leak_ratio_pct     array supply current at rail_mv (interpolated in the sweep of the stored pattern)
-                     over its value at a 1.8 V rail in the same state, in percent
+                     over its value at a 1.8 V rail in the same state (the operating point), in percent
   wake_us            SLEEP falling to the moment Q first holds the correct word of a read
   bits_ok            bits of the 16 read-back words equal to the written checkerboard
   entry_undershoot_mv  rail_mv minus the lowest VDDR between SLEEP rising and SLEEP falling
@@ -133,6 +138,16 @@ def array_drv(sweeps):
                 worst = max(worst, state_loss_rail(v, q, qb, checker_bit(r, c, pat)))
             drv[(r, c)] = worst
     return drv
+
+
+def check_states(cols, pattern, path):
+    """Every array cell holds the checkerboard (or its inverse) at the first point of the data."""
+    for r in range(NROW):
+        for c in range(NCOL):
+            q = column(cols, f"v(xarr.xc{c}.xb{r}.q)", path)[0]
+            qb = column(cols, f"v(xarr.xc{c}.xb{r}.qb)", path)[0]
+            if (q - qb) * (1 if checker_bit(r, c, pattern) else -1) <= 0:
+                raise MeasureError(f"{path}: cell row {r} column {c} is not in its set state")
 
 
 def highest_failing_code(rail):
@@ -269,9 +284,15 @@ def analyse(run_dir):
         header, cols = read_wrdata(path)
         sweeps[pat] = (cols[header[0]], cols, path)
     drv = array_drv(sweeps)
+    # the operating points at a 1.8 V rail: every cell in its set state, and the array's current
+    ops = {}
+    for pat, name in ((0, "op_a.txt"), (1, "op_b.txt")):
+        path = os.path.join(run_dir, name)
+        _, cols = read_wrdata(path)
+        check_states(cols, pat, path)
+        ops[pat] = abs(column(cols, "xarr:vddr#branch", path)[0])
     drv_worst = max(drv.values())
     figs["drv_worst_mv"] = 1e3 * drv_worst
-    figs["drv_mean_mv"] = 1e3 * sum(drv.values()) / len(drv)
 
     # ---- transient ----
     tpath = os.path.join(run_dir, "tran.txt")
@@ -316,9 +337,7 @@ def analyse(run_dir):
     # ---- leakage of the array at the held rail against 1.8 V, the stored pattern's sweep ----
     v, lcols, lpath = sweeps[pattern]
     ileak = [abs(x) for x in column(lcols, "xarr:vddr#branch", lpath)]
-    if abs(v[0] - 1.8) > 1e-6:
-        raise MeasureError(f"{lpath}: the sweep does not start at 1.8 V")
-    i18 = ileak[0]
+    i18 = ops[pattern]
     if i18 <= 0:
         raise MeasureError("no array current at 1.8 V")
     figs["leak_ratio_pct"] = 100.0 * interp(v, ileak, rail) / i18

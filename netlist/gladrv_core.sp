@@ -4,51 +4,54 @@
 *
 * Analog: the retention regulator (string, tap mux, bias, OTA, native follower, bleed, power switch),
 * the 16x16 array with its periphery, and four canary tiles with their detectors.
-* Logic boundary: each logic input is the gate of a kit buffer (the first cell of the synthesised logic);
-* the logic (netlist/logic_cosim.sp for simulation, netlist/logic_cells.sp as transistors) reads the
-* buffers' outputs n_i and drives n_o, each into a kit buffer, so every block is driven by transistors
-* with real edges. Every logic output is inactive at 0: switch off (sw_n comes from a kit inverter), no
+* Logic boundary: the logic (netlist/logic_cosim.sp for simulation, netlist/logic_cells.sp as
+* transistors) reads the host pins directly (with an estimated gate load) and the analog blocks' outputs
+* through kit buffers (n_i), and drives n_o, each into a kit buffer, so every block is driven by
+* transistors with real edges. Every logic output is inactive at 0: switch off (sw_n comes from a kit inverter), no
 * bleed, precharge on, word lines low, no canary write (cwr_n from a kit inverter).
 * The precharge line passes a kit delay cell so that the precharge returns only after the sense
 * amplifiers, fired at the same falling CLK edge, have latched.
 
-* ---- logic inputs: each a kit buffer, whose output n_i the logic reads ----
-xib_clk clk vss vss vdd vdd clk_i sky130_fd_sc_hd__buf_1
-xib_clk_ao clk_ao vss vss vdd vdd clk_ao_i sky130_fd_sc_hd__buf_1
-xib_rst_n rst_n vss vss vdd vdd rst_n_i sky130_fd_sc_hd__buf_1
-xib_sleep sleep vss vss vdd vdd sleep_i sky130_fd_sc_hd__buf_1
-xib_cal cal vss vss vdd vdd cal_i sky130_fd_sc_hd__buf_1
-xib_code0_4 code0_4 vss vss vdd vdd code0_4_i sky130_fd_sc_hd__buf_1
-xib_code0_3 code0_3 vss vss vdd vdd code0_3_i sky130_fd_sc_hd__buf_1
-xib_code0_2 code0_2 vss vss vdd vdd code0_2_i sky130_fd_sc_hd__buf_1
-xib_code0_1 code0_1 vss vss vdd vdd code0_1_i sky130_fd_sc_hd__buf_1
-xib_code0_0 code0_0 vss vss vdd vdd code0_0_i sky130_fd_sc_hd__buf_1
-xib_cat1 cat1 vss vss vdd vdd cat1_i sky130_fd_sc_hd__buf_1
-xib_cat0 cat0 vss vss vdd vdd cat0_i sky130_fd_sc_hd__buf_1
-xib_guard1 guard1 vss vss vdd vdd guard1_i sky130_fd_sc_hd__buf_1
-xib_guard0 guard0 vss vss vdd vdd guard0_i sky130_fd_sc_hd__buf_1
-xib_en en vss vss vdd vdd en_i sky130_fd_sc_hd__buf_1
-xib_we we vss vss vdd vdd we_i sky130_fd_sc_hd__buf_1
-xib_a3 a3 vss vss vdd vdd a3_i sky130_fd_sc_hd__buf_1
-xib_a2 a2 vss vss vdd vdd a2_i sky130_fd_sc_hd__buf_1
-xib_a1 a1 vss vss vdd vdd a1_i sky130_fd_sc_hd__buf_1
-xib_a0 a0 vss vss vdd vdd a0_i sky130_fd_sc_hd__buf_1
-xib_d15 d15 vss vss vdd vdd d15_i sky130_fd_sc_hd__buf_1
-xib_d14 d14 vss vss vdd vdd d14_i sky130_fd_sc_hd__buf_1
-xib_d13 d13 vss vss vdd vdd d13_i sky130_fd_sc_hd__buf_1
-xib_d12 d12 vss vss vdd vdd d12_i sky130_fd_sc_hd__buf_1
-xib_d11 d11 vss vss vdd vdd d11_i sky130_fd_sc_hd__buf_1
-xib_d10 d10 vss vss vdd vdd d10_i sky130_fd_sc_hd__buf_1
-xib_d9 d9 vss vss vdd vdd d9_i sky130_fd_sc_hd__buf_1
-xib_d8 d8 vss vss vdd vdd d8_i sky130_fd_sc_hd__buf_1
-xib_d7 d7 vss vss vdd vdd d7_i sky130_fd_sc_hd__buf_1
-xib_d6 d6 vss vss vdd vdd d6_i sky130_fd_sc_hd__buf_1
-xib_d5 d5 vss vss vdd vdd d5_i sky130_fd_sc_hd__buf_1
-xib_d4 d4 vss vss vdd vdd d4_i sky130_fd_sc_hd__buf_1
-xib_d3 d3 vss vss vdd vdd d3_i sky130_fd_sc_hd__buf_1
-xib_d2 d2 vss vss vdd vdd d2_i sky130_fd_sc_hd__buf_1
-xib_d1 d1 vss vss vdd vdd d1_i sky130_fd_sc_hd__buf_1
-xib_d0 d0 vss vss vdd vdd d0_i sky130_fd_sc_hd__buf_1
+* ---- logic inputs ----
+* Host pins: the logic reads the pin itself; its first gate's input capacitance is an estimate, 2 fF (a kit buf_1's A pin is
+* 1.7 fF in the typical Liberty), as a plain C. Inputs from the analog blocks (detectors, bleed
+* comparator, sense amplifiers) enter through a kit buffer, their real next stage.
+cin_clk clk vss 2f
+cin_clk_ao clk_ao vss 2f
+cin_rst_n rst_n vss 2f
+cin_sleep sleep vss 2f
+cin_cal cal vss 2f
+cin_code0_4 code0_4 vss 2f
+cin_code0_3 code0_3 vss 2f
+cin_code0_2 code0_2 vss 2f
+cin_code0_1 code0_1 vss 2f
+cin_code0_0 code0_0 vss 2f
+cin_cat1 cat1 vss 2f
+cin_cat0 cat0 vss 2f
+cin_guard1 guard1 vss 2f
+cin_guard0 guard0 vss 2f
+cin_en en vss 2f
+cin_we we vss 2f
+cin_a3 a3 vss 2f
+cin_a2 a2 vss 2f
+cin_a1 a1 vss 2f
+cin_a0 a0 vss 2f
+cin_d15 d15 vss 2f
+cin_d14 d14 vss 2f
+cin_d13 d13 vss 2f
+cin_d12 d12 vss 2f
+cin_d11 d11 vss 2f
+cin_d10 d10 vss 2f
+cin_d9 d9 vss 2f
+cin_d8 d8 vss 2f
+cin_d7 d7 vss 2f
+cin_d6 d6 vss 2f
+cin_d5 d5 vss 2f
+cin_d4 d4 vss 2f
+cin_d3 d3 vss 2f
+cin_d2 d2 vss 2f
+cin_d1 d1 vss 2f
+cin_d0 d0 vss 2f
 xib_fail3 fail3 vss vss vdd vdd fail3_i sky130_fd_sc_hd__buf_1
 xib_fail2 fail2 vss vss vdd vdd fail2_i sky130_fd_sc_hd__buf_1
 xib_fail1 fail1 vss vss vdd vdd fail1_i sky130_fd_sc_hd__buf_1

@@ -4,11 +4,11 @@
 * Port order: the ports of rtl/gladrv_logic.sv as declared, each most significant bit first.
 
 xlogic
-+ clk_i clk_ao_i rst_n_i sleep_i cal_i code0_4_i code0_3_i code0_2_i
-+ code0_1_i code0_0_i cat1_i cat0_i guard1_i guard0_i en_i we_i
-+ a3_i a2_i a1_i a0_i d15_i d14_i d13_i d12_i
-+ d11_i d10_i d9_i d8_i d7_i d6_i d5_i d4_i
-+ d3_i d2_i d1_i d0_i fail3_i fail2_i fail1_i fail0_i
++ clk clk_ao rst_n sleep cal code0_4 code0_3 code0_2
++ code0_1 code0_0 cat1 cat0 guard1 guard0 en we
++ a3 a2 a1 a0 d15 d14 d13 d12
++ d11 d10 d9 d8 d7 d6 d5 d4
++ d3 d2 d1 d0 fail3_i fail2_i fail1_i fail0_i
 + abv_i dout15_i dout14_i dout13_i dout12_i dout11_i dout10_i dout9_i
 + dout8_i dout7_i dout6_i dout5_i dout4_i dout3_i dout2_i dout1_i
 + dout0_i

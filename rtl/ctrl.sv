@@ -86,9 +86,12 @@ module ctrl #(
   logic       fail_q;                     // detector output, sampled at the end of the strobe
 
   // ---- wake request: set at once by SLEEP low in standby, held until acknowledged ----
-  logic stby, wake_set, wake_q, wake, wake_ack;
-  assign stby     = (state_q != S_ACTIVE) & ~mode_cal_q;
-  assign wake_set = stby & ~sleep;
+  // stby_q is a flop of its own: a decode of state and mode would glitch while they change together
+  // and set wake_q through its asynchronous input.
+  logic stby_q, stby_d, stby, wake_set, wake_q, wake, wake_ack;
+  assign stby     = stby_q;
+  assign stby_d   = (state_d != S_ACTIVE) & ~mode_cal_d;
+  assign wake_set = stby_q & ~sleep;
   assign wake     = wake_set | wake_q;
   assign wake_ack = (state_q == S_ACTIVE);
   always_ff @(posedge clk_ao or negedge rst_n or posedge wake_set) begin
@@ -298,6 +301,7 @@ module ctrl #(
 
   always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
+      stby_q     <= 1'b0;
       state_q    <= S_ACTIVE;
       mode_cal_q <= 1'b0;
       dir_up_q   <= 1'b0;
@@ -317,6 +321,7 @@ module ctrl #(
       alarm_q    <= 1'b0;
       pend_cal_q <= 1'b0;
     end else begin
+      stby_q     <= stby_d;
       state_q    <= state_d;
       mode_cal_q <= mode_cal_d;
       dir_up_q   <= dir_up_d;

@@ -133,3 +133,21 @@ def test_deck_param_last_wins_and_missing():
     assert rp.deck_param(deck, "pattern") == 0
     with pytest.raises(rp.MeasureError):
         rp.deck_param(deck, "guard")
+
+
+def test_check_states_accepts_set_pattern_and_refuses_a_flip():
+    for pat in (0, 1):
+        cells = {}
+        for r in range(rp.NROW):
+            for c in range(rp.NCOL):
+                b = rp.checker_bit(r, c, pat)
+                cells[(r, c)] = ([1.8 * b], [1.8 * (1 - b)])
+        cols = _cols(cells)
+        rp.check_states(cols, pat, "mem")
+        with pytest.raises(rp.MeasureError):
+            rp.check_states(cols, 1 - pat, "mem")
+        # one metastable cell (q = qb) is refused
+        q, qb = cells[(3, 5)]
+        cols["v(xarr.xc5.xb3.qb)"] = list(q)
+        with pytest.raises(rp.MeasureError):
+            rp.check_states(cols, pat, "mem")
