@@ -12,9 +12,13 @@ CELLS        := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETS    := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 RTL          := rtl/ctrl.sv rtl/memctl.sv rtl/gladrv_logic.sv
 CONFIGS      := $(wildcard signoff/*.toml)
+# runs at once: each whole-circuit ngspice process holds about 2.5 GB (6 GB for the power bench, whose
+# logic is transistors), and retain keeps two alive; three at once stay within a 24 GB machine
+SIGNOFF_JOBS ?= 3
+PLOT_RUN     ?= build/signoff/gladrv.sim.retain/spec/retain/tt_pattern_1_sample_1
 SIGNOFF_CFGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl synth sim unit test plots clean
+.PHONY: all netlist rtl synth sim unit test plots power-corners clean
 
 all: netlist rtl synth
 
@@ -48,7 +52,7 @@ build/synth/gladrv_logic.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py
 
 # ---- the main job: the whole circuit at typical ----
 sim: all
-	signoff sim signoff/gladrv.toml retain --corner tt
+	signoff sim -j $(SIGNOFF_JOBS) signoff/gladrv.toml retain --corner tt
 
 # ---- the project's own tests (measurement code, converters) ----
 unit:
@@ -56,11 +60,16 @@ unit:
 
 # ---- the check: build from source, own tests, then signoff run on each configuration ----
 test: all unit
-	@set -e; for c in $(SIGNOFF_CFGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@set -e; for c in $(SIGNOFF_CFGS); do echo "== signoff run $$c"; signoff run -j $(SIGNOFF_JOBS) $$c; done
 
-# ---- datasheet plots from a retain run at typical (needs matplotlib) ----
+# ---- the power bench at the corners that no row names (too long for CI: about 6 GB and half an
+# hour a run with the logic as transistors); results are recorded in the README ----
+power-corners: all
+	@set -e; for c in ss sf fs; do signoff sim -j 1 signoff/gladrv.toml power --corner $$c; done
+
+# ---- datasheet plots from a retain run (after make sim; needs matplotlib) ----
 plots:
-	$(PYTHON) docs/plots.py build/signoff/gladrv.sim.retain/spec/retain docs
+	$(PYTHON) docs/plots.py $(PLOT_RUN) docs "signoff sim retain, tt, inverse pattern, seed 1"
 
 clean:
 	rm -rf build

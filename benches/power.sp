@@ -8,9 +8,9 @@
 * so the logic's power is simulated, not estimated. CLK is stopped (memctl idle); CLK_AO runs at 1 MHz.
 * Prints standby_uw, standby_ua (VDD and VREF together), i_vdd_ua, i_vref_ua, hold_code, rail_mv.
 *
-* The start code comes from a forced-rail DC sweep of the canaries in this same run (the logic is
-* transistors here, so DC and transient share one process); benches/retain_post.py start-code turns
-* the sweep into start_code.raw, as for the retain bench.
+* The start code comes from a forced-rail DC sweep of the canary bank and regulator under this run's
+* models and corner (benches/power_dc.sh; this bench has no mismatch, so those are the deck's devices);
+* benches/retain_post.py start-code turns the sweep into start_code.raw, as for the retain bench.
 
 .include netlist/regulator.sp
 .include netlist/canary_bank.sp
@@ -36,14 +36,6 @@ vvss vss 0 0
 vvref vref_s 0 {vref}
 rvref vref_s vref 1k
 cvref vref 0 10p
-
-* ---- forced rail for the DC sweep of the canaries: a bench source behind a bench switch ----
-vforce vforce_n 0 dc 0.8
-sforce vforce_n vddr vfctl 0 sw_force
-vfctl vfctl 0 dc 0
-.model sw_force sw vt=0.9 vh=0.1 ron=0.1 roff=1e13
-.nodeset v(xcan.q0)=0.8 v(xcan.qb0)=0 v(xcan.q1)=0.8 v(xcan.qb1)=0
-.nodeset v(xcan.q2)=0.8 v(xcan.qb2)=0 v(xcan.q3)=0.8 v(xcan.qb3)=0
 
 * ---- configuration pins ----
 vc0_4 c0_4 0 dc 0
@@ -99,25 +91,21 @@ rd13 host0 d13 1k
 rd14 host0 d14 1k
 rd15 host0 d15 1k
 
-.options klu
+.options klu xtrtol=7
 .tran 10n {tend} 0 100n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* DC: category c's static failure rail with the canaries set to 1, the rail forced
-alter vfctl dc=1.8
-dc vforce 0.8 0.04 -0.004
-wrdata dc_a.txt v(xcan.q0) v(xcan.qb0) v(xcan.q1) v(xcan.qb1) v(xcan.q2) v(xcan.qb2) v(xcan.q3) v(xcan.qb3)
-shell python3 $ROOT/benches/retain_post.py start-code .
+* the start code from the canaries' static rail (its own small DC deck), then the transient
+shell sh $ROOT/benches/power_dc.sh $ROOT
 load start_code.raw
 alter vc0_4 dc = $&c4v
 alter vc0_3 dc = $&c3v
 alter vc0_2 dc = $&c2v
 alter vc0_1 dc = $&c1v
 alter vc0_0 dc = $&c0v
-alter vfctl dc=0
 save i(vvdd) i(vvref) v(vddr) v(strobe) v(cal_done) v(cal_err) v(sleep)
 save v(code0) v(code1) v(code2) v(code3) v(code4)
 tran 10n $&tend 0 100n

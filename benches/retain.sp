@@ -8,8 +8,9 @@
 *                              category's static failure rail, checkerboard write ({pattern}: 0, or 1 for
 *                              the inverse), SLEEP, standby at the held rail, wake with a read every CLK
 *                              from SLEEP low, read-back of all 16 words
-*   leak_ratio_pct             array supply current at the held rail over its value at 1.8 V (DC sweep of
-*                              the stored pattern; the array's VDDR pin is probed)
+*   leak_ratio_pct             array supply current at the held rail over its value at 1.8 V, the cells in
+*                              the written pattern (a third process after the transient, benches/
+*                              retain_dc.sh leak; the array's VDDR pin is probed)
 *
 * The circuit: the body of the top level (netlist/gladrv_core.sp) at this deck's top, so the array's
 * supply pin can be probed; its nets are the top's ports. The logic is the compiled RTL.
@@ -34,7 +35,7 @@
 .param tk={ts + 24u}
 .param tend={tk + 46*tc + 0.2u}
 * the timing as numbers for the post script (times.txt)
-.csparam tw={tw} ts={ts} tk={tk}
+.csparam tw={tw} ts={ts} tk={tk} tk5={tk-5u}
 
 * ---- supplies: bench sources with their impedance ----
 vvdd vdd_s 0 {vdd}
@@ -177,6 +178,9 @@ save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v
 run
 rusage totaltime
 print tw ts tk > times.txt
+* the array's leakage at the held rail and at 1.8 V: a third process, once the rail is known
+meas tran vhold avg v(vddr) from=$&tk5 to=$&tk
+shell sh $ROOT/benches/retain_dc.sh $ROOT leak $&vhold
 wrdata tran.txt v(vddr) v(sleep) v(clk) v(cal) v(cwr) v(strobe) v(cal_done) v(cal_err) v(ready) v(alarm) v(abv) v(code0) v(code1) v(code2) v(code3) v(code4) v(xreg.xcore.vtgt) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

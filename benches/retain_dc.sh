@@ -1,83 +1,159 @@
 #!/bin/sh
-# retain's DC part: the forced-rail down-sweeps of the very circuit and seed of the run in this folder.
+# retain's DC parts: forced-rail analyses of the very circuit and seed of the run in this folder.
 #
-# Why a second ngspice process: the co-simulated logic (Icarus, in d_cosim) runs once per process and is
+# Why other ngspice processes: the co-simulated logic (Icarus, in d_cosim) runs once per process and is
 # not evaluated in a DC analysis, so the deck's own process runs the transient and this script runs the
-# DC sweeps from the same netlist text (run.sp less its control block) with the same .option seed: the
+# DC analyses from the same netlist text (run.sp less its control block) with the same .option seed: the
 # same mismatch instance. In DC the logic's bridges hold all zeros, which is the standby hold (switch off,
 # precharge on, word lines and canary write low); the bench's rail source is switched in.
+# Each process holds the whole circuit (about 2.5 GB with mismatch, one model card an instance), so
+# they run one after the other, beside the deck's own process waiting for them.
 #
-# Sweep a sets every array cell to the checkerboard, sweep b to its inverse (each cell's two stored
-# values); both set the canary centre cells to 1. Each first solves the operating point at a 1.8 V rail
-# (op_a.txt / op_b.txt: the array's supply current at 1.8 V), then sweeps the rail from 0.7 V down in
-# 4 mV steps (dc_a.txt / dc_b.txt), keeping the set states by continuation down to where each is lost;
-# above 0.7 V no cell or canary loses its state, and the sweep's cost is in its points. gmin is 1e-15 S,
-# so that the kit default of 1e-12 S across every junction does not swamp the array's nA leakage; itl1
-# is raised so that each starting point converges from the nodesets without gmin stepping, which drops
-# them and can land a cell on its metastable point. A cell found off its set state at a start fails the
-# run (retain_post.py), so no metastable start goes unseen. Then retain_post.py start-code writes
-# start_code.raw, which the deck loads.
-# Usage (from the deck's .control, in the run folder): sh $ROOT/benches/retain_dc.sh $ROOT
+# Cell states are set by bench switches that tie each cell's low storage node to ground at the first
+# point of a sweep only, and are then followed by continuation (nodesets alone were lost whenever the
+# operating point needed gmin stepping, which left cells on their metastable point). A cell found off
+# its set state at a released point fails the run (retain_post.py).
+#
+#   retain_dc.sh ROOT            before the transient. Sweep a sets every array cell to the checkerboard,
+#                                sweep b to its inverse (each cell's two stored values); both set the
+#                                canary centre cells to 1. Each sweeps the rail down from 0.704 V in 6 mV
+#                                steps, in chunks of ten steps, each chunk's first point held by the
+#                                fixture and the rest released (dc_a.txt / dc_b.txt, appended); above 0.7 V
+#                                no cell or canary loses its state. After each chunk retain_post.py chunk
+#                                says whether the first array cell has lost its state and category c's
+#                                canary too: then the sweep stops, since the worst DRV is that first loss
+#                                and the cells still held would read high, never low. The sweep never goes
+#                                below 0.1 V. At a step where a cell's state vanishes Newton must follow a
+#                                jump: with ngspice's default of 50 iterations it gave up and fell back to
+#                                gmin stepping, which took about 30 s each time and left other, still
+#                                bistable cells off their states (149 cells read as lost in a sweep from
+#                                0.4 to 0.26 V, against 12 with the jump followed); itl2 = 400 lets Newton
+#                                follow it. Then retain_post.py start-code writes start_code.raw.
+#   retain_dc.sh ROOT leak RAIL  after the transient, RAIL the held rail in volts: the array's supply
+#                                current with the cells in the written pattern, released at 1.8 V and at
+#                                RAIL (leak_18.txt, leak_hold.txt), with gmin at 1e-15 S so that the kit
+#                                default of 1e-12 S across every junction does not swamp the array's nA
+#                                leakage (the sweeps keep the default: at 1e-15 S each point converged
+#                                about ten times slower).
+# Usage: from the deck's .control, in the run folder.
 set -eu
 root=$1
-rm -f dc_a.txt dc_b.txt op_a.txt op_b.txt start_code.raw dc_net.sp
+mode=${2:-drv}
 [ -f run.sp ] || { echo "retain_dc: no run.sp in $(pwd)"; exit 1; }
 
 # the circuit of the run: its control block and final .end removed
 sed -e '/^\.control/,/^\.endc/d' -e '/^\.end[ \t]*$/d' run.sp > dc_net.sp
 
-for sweep in a b; do
-  inv=0; [ "$sweep" = b ] && inv=1
+# fixture: the lines that hold array pattern $1 (0 checkerboard, 1 inverse) and the canaries at 1
+# while fset is high, and the vectors every analysis writes
+fixture() {
+  echo "* set-state fixture (bench): bit(r, c) = (r + c + $1) mod 2, canary centre cells at 1. Each cell's"
+  echo "* low node is tied to ground through a bench switch closed only while fset is high (the first point"
+  echo "* of a sweep); the cell raises its other node itself, so the released point is close by."
+  echo ".model sw_set sw vt=0.5 vh=0.01 ron=1k roff=1e15"
+  r=0
+  while [ $r -lt 16 ]; do
+    c=0
+    while [ $c -lt 16 ]; do
+      if [ $(( (r + c + $1) % 2 )) -eq 1 ]; then low=qb; else low=q; fi
+      echo "sset_${r}_$c xarr.xc$c.xb$r.$low 0 fset 0 sw_set"
+      c=$((c + 1))
+    done
+    r=$((r + 1))
+  done
+  for i in 0 1 2 3; do echo "sset_c$i xcan.qb$i 0 fset 0 sw_set"; done
+  # hints for the regulator's string and bias, whose res_xhigh_po bodies otherwise overflow in the
+  # operating point at each chunk's start (as the regulator's own pm bench does)
+  echo ".nodeset v(xreg.xcore.xbias.vbp)=0.89 v(xreg.xcore.vbnm)=0.53 v(xreg.xcore.xstart)=0"
+  k=1
+  while [ $k -le 44 ]; do
+    case $k in 2) n=vctrl1 ;; 4) n=vctrl2 ;; 6) n=vctrl3 ;; *) n=xreg.xcore.t$k ;; esac
+    echo ".nodeset v($n)=$(awk -v k=$k 'BEGIN { printf "%.2f", 0.02 * k }')"
+    k=$((k + 1))
+  done
+}
+vectors() {
+  v="xarr:vddr#branch"
+  r=0
+  while [ $r -lt 16 ]; do
+    c=0
+    while [ $c -lt 16 ]; do v="$v v(xarr.xc$c.xb$r.q) v(xarr.xc$c.xb$r.qb)"; c=$((c + 1)); done
+    r=$((r + 1))
+  done
+  for i in 0 1 2 3; do v="$v v(xcan.q$i) v(xcan.qb$i)"; done
+  echo "$v"
+}
+control_head() {
+  echo ".control"
+  echo "set num_threads=1"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "alter vfctl dc=1.8"
+}
+run() {  # run deck $1.sp, which must write the files named after it
+  name=$1; shift
+  ngspice -b $name.sp > $name.log 2>&1 || { echo "retain_dc: $name failed, see $name.log"; exit 1; }
+  for f in "$@"; do
+    [ -s "$f" ] || { echo "retain_dc: $name wrote no $f, see $name.log"; exit 1; }
+  done
+}
+
+if [ "$mode" = drv ]; then
+  rm -f dc_a.txt dc_b.txt start_code.raw
+  for sweep in a b; do
+    inv=0; [ "$sweep" = b ] && inv=1
+    {
+      cat dc_net.sp
+      fixture $inv
+      echo "vwin vwin_n 0 dc 0.704"
+      echo "bset fset 0 v = (abs(v(vforce_n) - v(vwin_n)) < 0.001) ? 1 : 0"
+      echo ".options itl2=400"
+      control_head
+      echo "set appendwrite"
+      echo "setplot const"
+      echo "let vs = 0.704"
+      echo "while vs > 0.1"
+      echo "  alter vwin dc = \$&vs"
+      echo "  let ve = vs - 0.054"
+      echo "  dc vforce \$&vs \$&ve -0.006"
+      echo "  wrdata dc_$sweep.txt $(vectors)"
+      echo "  shell python3 $root/benches/retain_post.py chunk . $sweep"
+      echo "  load stop.raw"
+      echo "  if stop > 0.5"
+      echo "    break"
+      echo "  end"
+      echo "  setplot const"
+      echo "  let vs = ve"
+      echo "end"
+      echo ".endc"
+      echo ".end"
+    } > dc_$sweep.sp
+    run dc_$sweep dc_$sweep.txt
+  done
+  python3 "$root/benches/retain_post.py" start-code . > start_code.log 2>&1 \
+    || { cat start_code.log; echo "retain_dc: no start code"; exit 1; }
+  cat start_code.log
+elif [ "$mode" = leak ]; then
+  rail=${3:?retain_dc: leak needs the held rail in volts}
+  pattern=$(sed -n 's/^\.param pattern=\([01]\).*/\1/p' run.sp | tail -n 1)
+  [ -n "$pattern" ] || { echo "retain_dc: run.sp sets no pattern"; exit 1; }
+  rm -f leak_18.txt leak_hold.txt
+  railp=$(awk -v r="$rail" 'BEGIN { if (r + 0 < 0.1 || r + 0 > 1.0) exit 1; printf "%.6f", r + 0.004 }') \
+    || { echo "retain_dc: held rail '$rail' out of range"; exit 1; }
   {
     cat dc_net.sp
-    echo "* cell states for sweep $sweep: bit(r, c) = (r + c + $inv) mod 2; canary centre cells at 1"
-    r=0
-    while [ $r -lt 16 ]; do
-      c=0
-      while [ $c -lt 16 ]; do
-        b=$(( (r + c + inv) % 2 ))
-        echo ".nodeset v(xarr.xc$c.xb$r.q)=$(( b * 18 ))e-1 v(xarr.xc$c.xb$r.qb)=$(( (1 - b) * 18 ))e-1"
-        c=$((c + 1))
-      done
-      r=$((r + 1))
-    done
-    for i in 0 1 2 3; do echo ".nodeset v(xcan.q$i)=1.8 v(xcan.qb$i)=0"; done
-    echo ".options itl1=1000 gmin=1e-15"
-    echo ".control"
-    echo "set num_threads=1"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "alter vfctl dc=1.8"
-    # the vectors of both analyses: the array's supply current, every cell, every canary
-    vecs="xarr:vddr#branch"
-    r=0
-    while [ $r -lt 16 ]; do
-      c=0
-      while [ $c -lt 16 ]; do vecs="$vecs v(xarr.xc$c.xb$r.q) v(xarr.xc$c.xb$r.qb)"; c=$((c + 1)); done
-      r=$((r + 1))
-    done
-    for i in 0 1 2 3; do vecs="$vecs v(xcan.q$i) v(xcan.qb$i)"; done
-    echo "op"
-    echo "wrdata op_$sweep.txt $vecs"
-    echo "alter vforce dc=0.7"
-    echo "dc vforce 0.7 0.04 -0.004"
-    echo "wrdata dc_$sweep.txt $vecs"
+    fixture "$pattern"
+    echo "bset fset 0 v = ((abs(v(vforce_n) - 1.804) < 0.001) || (abs(v(vforce_n) - $railp) < 0.001)) ? 1 : 0"
+    echo ".options gmin=1e-15 itl2=400"
+    control_head
+    echo "dc vforce 1.804 1.8 -0.004"
+    echo "wrdata leak_18.txt $(vectors)"
+    echo "dc vforce $railp $rail -0.004"
+    echo "wrdata leak_hold.txt $(vectors)"
     echo ".endc"
     echo ".end"
-  } > dc_$sweep.sp
-done
-
-# the two sweeps run side by side; each must finish and leave its data
-ngspice -b dc_a.sp > dc_a.log 2>&1 & pid_a=$!
-ngspice -b dc_b.sp > dc_b.log 2>&1 & pid_b=$!
-status=0
-wait $pid_a || { echo "retain_dc: sweep a failed, see dc_a.log"; status=1; }
-wait $pid_b || { echo "retain_dc: sweep b failed, see dc_b.log"; status=1; }
-[ $status -eq 0 ] || exit 1
-for sweep in a b; do
-  [ -s dc_$sweep.txt ] && [ -s op_$sweep.txt ] || { echo "retain_dc: sweep $sweep wrote no data, see dc_$sweep.log"; exit 1; }
-done
-
-python3 "$root/benches/retain_post.py" start-code . > start_code.log 2>&1 \
-  || { cat start_code.log; echo "retain_dc: no start code"; exit 1; }
-cat start_code.log
+  } > leak.sp
+  run leak leak_18.txt leak_hold.txt
+else
+  echo "retain_dc: unknown mode $mode"; exit 1
+fi

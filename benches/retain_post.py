@@ -2,14 +2,17 @@
 """Measurements of the `retain` bench (whole gladrv circuit, one mismatch instance).
 
 The deck (benches/retain.sp) and its DC part (benches/retain_dc.sh) leave these files in the run folder:
-  op_a.txt, op_b.txt  operating points at a 1.8 V rail, every array cell set to the checkerboard (a) and
-                      to its inverse (b): the array's supply current at 1.8 V
-  dc_a.txt, dc_b.txt  forced-rail DC down-sweeps from 0.7 V in the same two states, the canary centre
-                      cells set to 1 in both; wrdata with a name header; the array's current too
+  leak_18.txt,        the array's supply current with the cells in the written pattern, held at 4 mV
+  leak_hold.txt       above and released at 1.8 V and at the held rail (after the transient)
+  dc_a.txt, dc_b.txt  forced-rail DC down-sweeps from 0.704 V (held) and 0.7 V (released) down, in the
+                      same two states, the canary centre cells set to 1 in both; wrdata with a name
+                      header; the array's current too
   tran.txt            the transient: calibration, pattern write, standby, wake and read-back
   run.sp              the deck as run (for vdd and the bench's timing parameters)
 
 Two uses:
+  retain_post.py chunk DIR a|b    during the DC part, after each chunk of a sweep: DIR/stop.raw holds
+                                  stop = 1 once an array cell and category c's canary have lost their states
   retain_post.py start-code DIR   after the DC part: the canary category's static failure rail, the start
                                   code two codes above it, written as DIR/start_code.raw for the deck
   retain_post.py [DIR]            after the run (signoff's post): prints every figure as "name = number"
@@ -17,15 +20,16 @@ Two uses:
 Definitions (the specification and the architecture):
   DRV of a cell      the rail at which its stored state vanishes (hold SNM = 0) in the down-sweep, the higher
                      of its two stored values; drv_worst_mv is the highest over the 256 cells. All cells
-                     share the forced rail, so when one cell's state vanishes ngspice may re-solve the
-                     whole circuit and put other, still bistable cells off their states at that rail: a
-                     cell's own figure can then read high, never low. The first loss in the sweep is the
-                     worst cell's own, so drv_worst_mv is exact to the sweep step; no mean is printed.
+                     share the forced rail, so if ngspice had to re-solve the whole circuit at a cell's
+                     flip (the sweep raises Newton's iteration limit so that it need not), other, still
+                     bistable cells could be put off their states at that rail: a cell's own figure can
+                     then read high, never low. The first loss in the sweep is the worst cell's own, so
+                     drv_worst_mv is exact to the sweep step either way; no mean is printed.
   static rail of c   the rail at which canary c's centre cell (set to 1) loses its state in the down-sweep
   rail_mv            the held rail: mean of VDDR over the last 5 us before SLEEP falls
   margin_mv          rail_mv - drv_worst_mv
-  leak_ratio_pct     array supply current at rail_mv (interpolated in the sweep of the stored pattern)
-                     over its value at a 1.8 V rail in the same state (the operating point), in percent
+  leak_ratio_pct     array supply current at the held rail over its value at a 1.8 V rail, cells in the
+                     written pattern, in percent
   wake_us            SLEEP falling to the moment Q first holds the correct word of a read
   bits_ok            bits of the 16 read-back words equal to the written checkerboard
   entry_undershoot_mv  rail_mv minus the lowest VDDR between SLEEP rising and SLEEP falling
@@ -140,14 +144,74 @@ def array_drv(sweeps):
     return drv
 
 
-def check_states(cols, pattern, path):
-    """Every array cell holds the checkerboard (or its inverse) at the first point of the data."""
+def check_states(cols, pattern, path, at=0):
+    """Every array cell holds the checkerboard (or its inverse) at one point of the data."""
     for r in range(NROW):
         for c in range(NCOL):
-            q = column(cols, f"v(xarr.xc{c}.xb{r}.q)", path)[0]
-            qb = column(cols, f"v(xarr.xc{c}.xb{r}.qb)", path)[0]
+            q = column(cols, f"v(xarr.xc{c}.xb{r}.q)", path)[at]
+            qb = column(cols, f"v(xarr.xc{c}.xb{r}.qb)", path)[at]
             if (q - qb) * (1 if checker_bit(r, c, pattern) else -1) <= 0:
                 raise MeasureError(f"{path}: cell row {r} column {c} is not in its set state")
+
+
+def read_chunks(path):
+    """An ngspice wrdata file appended to chunk by chunk (set appendwrite), each chunk with its own name
+    header. Returns a list of (names, columns)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    chunks = []
+    names = None
+    with open(path) as f:
+        for lineno, line in enumerate(f, start=1):
+            parts = line.split()
+            if not parts:
+                continue
+            try:
+                vals = [float(x) for x in parts]
+            except ValueError:
+                names = parts
+                chunks.append((names, {n: [] for n in names}))
+                continue
+            if names is None:
+                raise MeasureError(f"{path}:{lineno}: numbers before a name header")
+            if len(vals) != len(names):
+                raise MeasureError(f"{path}:{lineno}: {len(vals)} values for {len(names)} names")
+            for n, v in zip(names, vals):
+                chunks[-1][1][n].append(v)
+    if not chunks or any(len(c[names[0]]) == 0 for names, c in chunks):
+        raise MeasureError(f"{path}: no data, or an empty chunk")
+    return chunks
+
+
+def released_sweep(path):
+    """A DC down-sweep run in chunks, each chunk's first point holding the set states by the bench's
+    fixture: the released points of all chunks in order. Returns (v, columns, path)."""
+    chunks = read_chunks(path)
+    names = chunks[0][0]
+    cols = {n: [] for n in names}
+    for cnames, c in chunks:
+        if cnames != names:
+            raise MeasureError(f"{path}: chunks with different vectors")
+        if len(c[names[0]]) < 2:
+            raise MeasureError(f"{path}: a chunk with no released point")
+        for n in names:
+            cols[n].extend(c[n][1:])
+    return cols[names[0]], cols, path
+
+
+def chunk_status(run_dir, sweep):
+    """After a chunk of the DC part: has the first array cell lost its state, and category c's canary?"""
+    deck = open(os.path.join(run_dir, "run.sp")).read()
+    cat = int(round(deck_param(deck, "cat")))
+    pat = 0 if sweep == "a" else 1
+    v, cols, path = released_sweep(os.path.join(run_dir, f"dc_{sweep}.txt"))
+    lost = any(state_loss_rail(v, column(cols, f"v(xarr.xc{c}.xb{r}.q)", path),
+                               column(cols, f"v(xarr.xc{c}.xb{r}.qb)", path),
+                               checker_bit(r, c, pat)) > v[-1]
+               for r in range(NROW) for c in range(NCOL))
+    canary = state_loss_rail(v, column(cols, f"v(xcan.q{cat})", path),
+                             column(cols, f"v(xcan.qb{cat})", path), 1) > v[-1]
+    return lost, canary
 
 
 def highest_failing_code(rail):
@@ -281,17 +345,8 @@ def analyse(run_dir):
     sweeps = {}
     for pat, name in ((0, "dc_a.txt"), (1, "dc_b.txt")):
         path = os.path.join(run_dir, name)
-        header, cols = read_wrdata(path)
-        sweeps[pat] = (cols[header[0]], cols, path)
+        sweeps[pat] = released_sweep(path)
     drv = array_drv(sweeps)
-    # the operating points at a 1.8 V rail: every cell in its set state, and the array's current
-    ops = {}
-    for pat, name in ((0, "op_a.txt"), (1, "op_b.txt")):
-        path = os.path.join(run_dir, name)
-        _, cols = read_wrdata(path)
-        check_states(cols, pat, path)
-        ops[pat] = abs(column(cols, "xarr:vddr#branch", path)[0])
-    drv_worst = max(drv.values())
     figs["drv_worst_mv"] = 1e3 * drv_worst
 
     # ---- transient ----
@@ -334,13 +389,21 @@ def analyse(run_dir):
     figs["margin_mv"] = 1e3 * (rail - drv_worst)
     figs["entry_undershoot_mv"] = 1e3 * (rail - lowest)
 
-    # ---- leakage of the array at the held rail against 1.8 V, the stored pattern's sweep ----
-    v, lcols, lpath = sweeps[pattern]
-    ileak = [abs(x) for x in column(lcols, "xarr:vddr#branch", lpath)]
-    i18 = ops[pattern]
-    if i18 <= 0:
-        raise MeasureError("no array current at 1.8 V")
-    figs["leak_ratio_pct"] = 100.0 * interp(v, ileak, rail) / i18
+    # ---- leakage of the array at the held rail against 1.8 V, cells in the written pattern ----
+    ileak = {}
+    for name in ("leak_18.txt", "leak_hold.txt"):
+        path = os.path.join(run_dir, name)
+        hdr, lcols = read_wrdata(path)
+        v = lcols[hdr[0]]
+        if len(v) != 2:
+            raise MeasureError(f"{path}: expected the held point and the released one")
+        check_states(lcols, pattern, path, at=-1)
+        ileak[name] = (v[-1], abs(column(lcols, "xarr:vddr#branch", path)[-1]))
+    v18, i18 = ileak["leak_18.txt"]
+    vh, ih = ileak["leak_hold.txt"]
+    if abs(v18 - 1.8) > 1e-6 or abs(vh - rail) > 2e-3 or i18 <= 0:
+        raise MeasureError("leakage points not at 1.8 V and the held rail")
+    figs["leak_ratio_pct"] = 100.0 * ih / i18
 
     # ---- wake and read-back: Q sampled mid-cycle after each rising CLK of the wake window ----
     first_ok = None
@@ -377,9 +440,7 @@ def cmd_start_code(run_dir):
     deck = open(os.path.join(run_dir, "run.sp")).read()
     vdd = deck_param(deck, "vdd")
     cat = int(round(deck_param(deck, "cat")))
-    path = os.path.join(run_dir, "dc_a.txt")
-    header, cols = read_wrdata(path)
-    v = cols[header[0]]
+    v, cols, path = released_sweep(os.path.join(run_dir, "dc_a.txt"))
     q = column(cols, f"v(xcan.q{cat})", path)
     qb = column(cols, f"v(xcan.qb{cat})", path)
     rail = state_loss_rail(v, q, qb, 1)
@@ -393,6 +454,12 @@ def cmd_start_code(run_dir):
 
 def main(argv):
     try:
+        if argv and argv[0] == "chunk":
+            run_dir, sweep = argv[1], argv[2]
+            lost, canary = chunk_status(run_dir, sweep)
+            write_raw(os.path.join(run_dir, "stop.raw"), {"stop": float(lost and canary)})
+            print(f"chunk {sweep}: array cell lost {lost}, canary lost {canary}")
+            return 0
         if argv and argv[0] == "start-code":
             cmd_start_code(argv[1] if len(argv) > 1 else ".")
             return 0

@@ -151,3 +151,15 @@ def test_check_states_accepts_set_pattern_and_refuses_a_flip():
         cols["v(xarr.xc5.xb3.qb)"] = list(q)
         with pytest.raises(rp.MeasureError):
             rp.check_states(cols, pat, "mem")
+
+
+def test_released_sweep_drops_each_chunks_held_point(tmp_path):
+    p = tmp_path / "s.txt"
+    p.write_text("v-sweep v(a)\n0.704 1\n0.7 2\n0.696 3\n v-sweep v(a)\n0.696 9\n0.69 4\n")
+    v, cols, _ = rp.released_sweep(str(p))
+    assert v == [0.7, 0.696, 0.69] and cols["v(a)"] == [2.0, 3.0, 4.0]
+    # a chunk with only its held point, numbers before a header, or a garbled row: refused
+    for text in ("v-sweep v(a)\n0.704 1\nv-sweep v(a)\n0.7 2\n", "0.7 2\n", "v-sweep v(a)\n0.7 2 3\n"):
+        p.write_text(text)
+        with pytest.raises(rp.MeasureError):
+            rp.released_sweep(str(p))

@@ -1,0 +1,178 @@
+# Design notes
+
+Each design failure met while building gladrv: what was seen, its cause and its fix.
+
+## Array and periphery
+
+Schematic figures below are from `signoff sim` with a private configuration listing the leaves
+bitcell, precharge, write_driver, sense_amp, wl_driver; bench, corner and samples are named with each.
+
+- **DC DRV sweep of many cells on one rail bunches the DRVs.** `drv_cell` first swept one rail shared by
+  32 cells. When a cell's state vanishes, Newton fails to follow the jump; ngspice re-solves the whole
+  circuit (gmin stepping), which dropped cells that were still bistable onto their metastable point or
+  back to the .nodeset state. DRVs then piled up at the rails of other cells' flips (several cells at
+  exactly 267.5 mV, some "DRVs" above the 0.6 V start). Raising `itl2` did not help under the kit's
+  `ngbehavior=hsa`. Fix: each cell has its own rail source and the cells are swept one at a time, the
+  others held at 0.5 V. A whole-array DRV sweep (the `retain` bench) meets the same trap.
+- **The preferred state does not "flip".** Below a cell's DRV only one solution is left, and on the side
+  of the state that survived it decays smoothly to q ~ qb; the sign of q - qb may change again tens of mV
+  lower, with no jump. Counting the points with q < qb (the first version) then gave nonsense values (943 mV).
+  Fix: the DRV of a state is the first crossing; the cell's DRV is the larger of its two states', which
+  is the rail where its bistability ends.
+- **Near the DRV the cell is far too slow for a transient sweep.** At tt a cell held at 10 mV under its
+  static DRV was still drifting 200 us later (q - qb from 0.25 to 0.09 V): currents are tens of pA on
+  fF nodes. On a 1 mV/us ramp only 2 of 32 cells set to 1 crossed, where the DC sweeps have about half
+  of them losing the state between 0.15 and 0.28 V. DRVs come from DC sweeps only; dwell-based canary
+  figures (R4) need this in mind.
+- **Outside the sign-off tool the kit's scale is ignored.** Plain `ngspice` without `ngbehavior=hsa`
+  drops the models' `.option scale=1u`, so W and L are read in metres; the sweeps still converge, on a
+  meaningless circuit. Run decks through `signoff sim` (or with its `.spiceinit`).
+- **Sense amplifier: a NAND output latch gave a state-dependent offset over 40 mV.** out and outb drove
+  NAND gates whose input capacitance depends on what the latch holds (the NMOS with its source on the
+  grounded stack is in inversion, the other is not), so the node with the bigger load lost: the SA
+  tended to repeat its last value (`sa_offset`, tt, 2 samples: most SAs never switched in +-40 mV).
+  Fix: out and outb each drive only a small inverter, whose outputs set and reset a NOR latch.
+- **Sense amplifier offset from short devices.** With a W=4 L=0.5 input pair the offset sigma was still
+  ~20 mV: this kit's mismatch grows steeply at short L and narrow W (single nfet Vgs sigma at tt: W/L
+  0.42/0.15 ~50 mV, 0.64/0.15 ~27 mV, 1/0.3 ~8 mV, 2/0.5 ~3.7 mV; pfet 0.42/0.15 ~19 mV, 2/0.5
+  ~3.7 mV), and the minimum reset PMOS, still on early in the sae edge, and the L=0.3 latch dominated.
+  Fix: input pair, cross-coupled pair and resets at L=1 (W=2, 2, 0.5). `sa_offset`, 2 samples of 16
+  SAs: sigma 7.6 mV at tt, 7.1 mV at ss (target 10 mV). The SA has 50 ns to decide, so speed costs nothing.
+- **Known, not fixed: kickback onto the high bitline.** While the SA evaluates, the inversion charge of
+  the input device on the high side pulls that bitline down by 0.53 (ss) to 0.74 V (ff) for the rest of
+  the half cycle. It cannot disturb the cell (the bitline cannot pull the cell's high node below itself,
+  far above its trip point) and the other bitline is at 0 V by then; `array_rw` shows no error at any
+  corner. Smaller inputs would trade it for offset.
+- **Leakage bench: a ramp does not settle, and gmin is not small.** A transient ramp from 1.8 V to 0.35 V
+  left the bitlines and the cells' high nodes draining back into VDDR for microseconds at ss 0 C (a
+  negative current); and ngspice's default gmin (1e-12 S across each junction) added about 60% to the
+  tt currents. Fix: each rail gets its own operating point with the cells set by .ic at that rail and a
+  200 ns transient; `.option gmin=1e-15`. The `retain` bench's leak_ratio_pct faces both.
+- **Leakage ratio above the 12% design target.** `array_leak`, no mismatch, 0.35 V against 1.8 V: tt
+  13.0%, ss 0.6%, ff 19.7%, sf 21.0%, fs 13.9% (row: 25%). DIBL of the fixed minimum-L cell sets it;
+  a higher hold rail makes it worse.
+- **array_rw run time.** The first version (step limit 0.5 ns, default sparse solver) took about 270 CPU
+  seconds at tt; KLU and a 5 ns step limit give the same counts in about 45 s (delays move by ~0.15 ns).
+- **Timing assumption for memctl.** The array needs one cycle with pre_n low between accesses: after a
+  write or read one bitline sits at 0 V, and pre_n only falls at the edge that ends the access.
+  `array_rw` runs access, precharge, access, ...
+
+## Top level, logic and the retain bench
+
+Figures here are schematic, from `signoff sim` at tt (the run named with each).
+
+- **d_cosim (Icarus) carries at most 32 bits a Verilog port.** The logic first had one 57-bit input and
+  one 65-bit output port. In ngspice its outputs never left zero and some inputs read X; a 32-bit port
+  worked, a 33-bit one gave no output at all and a 64-bit one wrong values (a test of ~i against i at
+  each width). Fix: `gladrv_logic` keeps one input and one output list on the XSPICE side but splits
+  them into Verilog ports of 32 bits or fewer, in the same bit order.
+- **The co-simulated logic runs once per ngspice process, and not in DC.** A DC analysis before the
+  transient left the Icarus model unusable ("This VVP simulation has already run and can not be
+  reused"), and in DC its outputs stayed at zero. Fix: `retain` runs its DC sweeps in a second ngspice
+  process on the same netlist text and seed (`benches/retain_dc.sh`), and every logic output is
+  inactive at 0 (the switch enable is `sw_on`, turned into the gate's `sw_n` by a kit inverter, and
+  `cwr_n` comes from a kit inverter), so the all-zero outputs of DC are the standby hold.
+- **A glitch set the asynchronous wake latch on every calibration start.** The wake latch (second
+  review, case S3) was set by `stby & ~sleep`, with `stby` decoded from the state and the mode
+  registers; when both changed at the start of a calibration the decode passed through "standby" for a
+  delta and set `wake_q`, which then held the switch on and the bleed off for the whole calibration
+  (VDDR stayed at 1.8 V). The same hazard exists in gates. Fix: `stby_q` is a flop of its own, set
+  from the next state, so the asynchronous set sees one register and SLEEP only.
+- **gmin stepping drops the nodesets of the DC sweeps.** In one of the two sweeps all 256 cells started
+  on their metastable point (q = qb = 0.80 V at a 1.8 V rail, tt, no mismatch): the operating point
+  needed gmin stepping, which discards nodesets. Fix: `.options itl1=1000` lets Newton converge from the
+  nodesets directly; the post script refuses any cell found off its set state at the sweep's start.
+  The kit's default gmin (1e-12 S at each junction) would add about as much current as the array leaks
+  at 1.8 V, so the sweeps set gmin to 1e-15 S (as the array's leakage bench does).
+- **One array current needs the array at the bench's top.** `.probe` reaches only top-level instances,
+  so the top's body is `netlist/gladrv_core.sp`, which `netlist/gladrv.sp` wraps as the subcircuit and
+  `retain` includes at its own top, where `.probe i(xarr,52)` reads the array's VDDR pin.
+- **Simulation time.** The first whole-circuit transient (about 128 us) took about 14 CPU minutes.
+  ngspice reduces trtol to 1 for XSPICE devices (`xtrtol=7` restores the default) and each XSPICE event
+  restarts the time step from a small value, about 15 time points for every CLK_AO edge; each Newton
+  iteration of the ~2600 BSIM4 devices costs about 15 ms. Kit buffers on the 36 host input pins added
+  iterations for nothing the pins need: those pins now carry an estimated 2 fF gate load, and the
+  buffers stay where an analog block drives the logic. A 10 us stretch went from 55 s to 35 s.
+
+## Regulator
+
+Failures met while designing the retention regulator (`dac_string`, `dac_mux`, `bias`, `ota`,
+`pass_stage`, `power_switch`, `netlist/regulator.sp`), each with its cause and fix. All figures are
+schematic, from `signoff sim` of the benches named, no mismatch (`--samples 0`).
+
+1. **Rail never regulated (first start-up run).** The OTA's input pair had its sources on an inner net
+   `cs` while the tail arrived on the port `itail`: no tail current. Fix: the pair's common source is
+   the `itail` port itself.
+2. **Bias too slow to settle (start-up, tt).** With a W=1 L=4 unit, a 45-unit W=45 L=4 BOOST tail and a
+   W=20 L=4 IMIN sink hung on the two bias gates, about 2 pF sat on nodes driven by 20 nA: the beta
+   multiplier was still creeping 10 us after the kick. Fix: units W=0.5 L=2; the BOOST tail copies a
+   local diode fed by a 4-unit mirror, so vbp and vbnm carry about 70 fF and 0.25 pF.
+3. **Mirror ratios wrong by 4x (tail 24 nA for 100 nA, BOOST 1.8x for 9x).** Mirrors mixed finger
+   widths (0.5 um against 2 and 4.5 um); the kit's models are binned by width, so equal W/L ratios do
+   not give equal current densities. Fix: one finger width per mirror, ratios by `mult` only.
+4. **No headroom for the top codes.** pfet_01v8 needs |Vgs| of about 0.93 V at 50 nA (W=4 L=2, tt;
+   1.0 V at ss), so a standard PMOS pair could not take VTGT above about 0.45 V at 1.62 V. Fix: lvt
+   input pair (0.37 V tt, 0.51 V ss); lvt NMOS mirror so M1 keeps its drain-source voltage at VTGT =
+   0.2 V, ff.
+5. **BOOST state nearly unstable: 37 deg (pm, tt, 10 nA).** At 1 uA tail the OTA's unity gain (about
+   0.4 MHz) passed the rail pole (about 0.3 MHz at IMIN) with Cc alone. Fix: RZ, about 350 kOhm
+   res_xhigh_po in series with Cc; its zero sits near the rail pole at the lightest load: 89 deg
+   (BOOST) and 91 deg (nominal) at tt, 10 nA. Raising the follower's current under BOOST (the second
+   review's case 4) was tried as well: the boosted VG level is about 37 mV higher, and at BOOST
+   release the rail jumped 14 mV and needed 6 us to come back (entry, tt); it was taken out again.
+6. **Entry: rail held 23 mV high while BLEED was on (entry, tt).** The first clamp (one extra input on
+   the output side, fed by a replica run 3 n Ut below the pass density) relied on weak inversion to
+   fade near regulation; under BOOST the pair is in moderate inversion and the clamp kept half the
+   side current. Fix: a matched clamp pair M1B (VTGT) / M2B (replica rail VR) on a switched second
+   source, with the replica at the pass density at IMIN: the two sides stay equal near regulation and
+   the clamp adds no offset; while the rail is high it holds VR about 20 to 40 mV under VTGT.
+7. **Rail droop of 2 to 4 mV when BOOST and BLEED drop, recovering over about 5 us.** (a) The
+   switched mirrors (bleed reference, replica sink, BOOST reference) hung on vbnm, the gate of IMIN:
+   their drains falling to ground kicked vbnm by 26 mV and IMIN fell 45% for 2 us. Fix: a second unit
+   diode, vbns, for every mirror a mode switches; IMIN stays on vbnm. (b) An abrupt BOOST release
+   moves the OTA's mirror node by about 100 mV and that charge leaves VG: 4.6 mV droop (tt) without a
+   ramp. Fix: the BOOST tail gate reaches MPTB through 5 MOhm and 0.3 pF (release over about 1.5 us),
+   shorted by MBFS while BOOST is high so that turn-on stays quick, and a 1 nA park current (from vbn)
+   keeps the BOOST diode just below turn-on. What remains is the clamp switch-off coupling into VTGT
+   through M1B's gate (about 5 mV for 50 ns); `entry` prints it as release_droop_mv (figures in the
+   datasheet, at most 1.6 mV).
+8. **ngspice stopped at the first time point at ss.** An nfet_01v8 W=0.42 L=20 (the BOOST park) fails
+   there at ss 0 C (the kit's longest bin, at its edge); the same device at L=16 runs at every corner.
+9. **BOOST slow to turn on at ss after power-up.** CBF (the ramp capacitor) went to VDD, so the
+   supply ramp left the BOOST gate near VDD, which only the park current could pull down (3 us at ss).
+   Fix: CBF to VSS.
+10. **Clamp 80 mV low at ss.** The clamp pair's source switches were standard PMOS with the gate at
+   ground; the tail node sits at 0.5 to 1.3 V and a standard PMOS needs about 1 V at ss 0 C, so the
+   clamp pair was starved. Fix: lvt PMOS / NMOS transmission gates.
+11. **Top codes 16 mV low at ss (dac, ss).** The tap-mux PMOS halves were standard devices that never
+   turn on below 0.9 V at ss 0 C; the NMOS alone passes 0.82 V too slowly at 1.62 V. Fix: lvt PMOS
+   halves (L=0.35): 0.35 mV worst error at ss.
+12. **Code step 2.2 us at ss (target 2 us).** The rail's final approach runs at C/gm of the follower
+   at IMIN, and BOOST turned on slowly. Fix: IMIN 0.4 -> 0.5 uA (the top of its range), CR 3.9 ->
+   3.07 pF, the BOOST turn-on short (item 7), and an 8-unit BOOST reference into a 2-finger diode
+   (twice the turn-on slew): 1.96 us at ss.
+13. **Rail overshoot at power-up (start-up, ss 4.8 to 5.2 us).** The bias kick drives the OTA and VG
+   while the bias is starting; the rail overshoots and IMIN alone brings it back. Fix: xstart, the
+   start-up node, also holds VG at ground while the bias starts (MSU); with the lvt tap mux (item 11)
+   start_us is 3.5 us at ss.
+14. **Bleed stopped 200 mV early at fs (entry, fs: 5.8 us).** The comparator's first stage tops out at
+   its tail node (VSTOP plus an lvt Vsg, 0.5 to 0.9 V) and drove a CMOS inverter whose threshold at
+   1.98 V sits about there, so the strong sink stopped at 0.62 V instead of VSTOP = 0.42 V. Fix: a
+   common-source lvt NMOS second stage against a 200 nA load, which trips near 0.3 V: the sink now
+   stopped 32 to 46 mV under VSTOP (comparator delay; abv_trip_mv), entry 3.1 us at fs.
+15. **VCTRL taps wired one tap low.** The string's tap ports were mapped so that VCTRL1..3 came out at
+   taps 1, 3, 5 (20, 60, 100 mV). Found while writing the operating-point hints of `pm`; fixed in
+   `netlist/regulator.sp`, and `entry` now checks and prints vctrl1_mv..vctrl3_mv (40, 80, 120 mV).
+16. **False operating point in `pm` at ff.** The res_xhigh_po string settled with VTGT at 2.24 V. Fix:
+   .nodeset on every tap, the bias nodes and the loop, and the deck checks VTGT and the rail before
+   the AC runs (it stops with an error otherwise).
+17. **With mismatch the clamp's level and the loop's disagreed by up to 6.6 mV (entry, tt, 2 samples).**
+   While BLEED is high the replica path sets the rail; a single native finger (W=0.5 L=0.9) as replica
+   was too small to match the four-finger pass device, so the rail moved 6.6 mV when BLEED dropped
+   (sample 1). Fix: the replica is a copy of the four pass fingers, sunk by IMIN (only while BLEED is
+   high or the switch is on): 1.3 and 3.2 mV in the two samples.
+18. **Bleed comparator too slow for its 60 mV window with mismatch (entry, tt, sample 2: rail 60 mV
+   under VSTOP at ABV fall, undershoot 12 mV).** With a 0.8 uA tail the comparator needed about 35 ns
+   while the rail falls about 1 mV/ns, and offset took the rest. Fix: 1.6 uA tail (only while BLEED),
+   W=4 L=0.5 input pair and W=2 L=1 load: nominal trip 24 mV under VSTOP at tt (was 38), samples 10 and
+   40 mV, undershoot 5.5 and 9.9 mV.
