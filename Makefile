@@ -13,12 +13,12 @@ CELL_NETS    := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 RTL          := rtl/ctrl.sv rtl/memctl.sv rtl/gladrv_logic.sv
 CONFIGS      := $(wildcard signoff/*.toml)
 # runs at once: each whole-circuit ngspice process holds about 2.5 GB (6 GB for the power bench, whose
-# logic is transistors), and retain keeps two alive; three at once stay within a 24 GB machine
-SIGNOFF_JOBS ?= 3
+# logic is transistors), one at a time for each retain run; five at once stay within a 24 GB machine
+SIGNOFF_JOBS ?= 5
 PLOT_RUN     ?= build/signoff/gladrv.sim.retain/spec/retain/tt_pattern_1_sample_1
 SIGNOFF_CFGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl synth sim unit test plots power-corners clean
+.PHONY: all netlist rtl synth sim unit test plots power power-corners clean
 
 all: netlist rtl synth
 
@@ -54,18 +54,25 @@ build/synth/gladrv_logic.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py
 sim: all
 	signoff sim -j $(SIGNOFF_JOBS) signoff/gladrv.toml retain --corner tt
 
-# ---- the project's own tests (measurement code, converters) ----
+# ---- the project's own tests of its measurement code: retain's post script (pytest) and pm's
+# loop-gain probe against a loop with a known answer (plain ngspice, no kit) ----
 unit:
 	$(PYTHON) -m pytest -q tests
+	mkdir -p build && cd build && ngspice -b ../tests/cases/tian_probe.sp > tian_probe.log 2>&1 \
+	  && grep -q '^tian_probe = pass' tian_probe.log || { cat tian_probe.log; exit 1; }
 
 # ---- the check: build from source, own tests, then signoff run on each configuration ----
 test: all unit
 	@set -e; for c in $(SIGNOFF_CFGS); do echo "== signoff run $$c"; signoff run -j $(SIGNOFF_JOBS) $$c; done
 
-# ---- the power bench at the corners that no row names (too long for CI: about 6 GB and half an
-# hour a run with the logic as transistors); results are recorded in the README ----
+# ---- the power bench (too long for CI: about 6 GB and an hour of CPU a corner with the logic as
+# transistors): at the rows' corners, and at the other three; results are recorded in the README ----
+power: all
+	signoff sim -j 2 benches/power.toml power --corner tt
+	signoff sim -j 2 benches/power.toml power --corner ff
+
 power-corners: all
-	@set -e; for c in ss sf fs; do signoff sim -j 1 signoff/gladrv.toml power --corner $$c; done
+	@set -e; for c in ss sf fs; do signoff sim -j 1 benches/power.toml power --corner $$c; done
 
 # ---- datasheet plots from a retain run (after make sim; needs matplotlib) ----
 plots:

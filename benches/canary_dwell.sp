@@ -6,7 +6,8 @@ canary_dwell: dwell failure rail of each canary category (calibration's own sequ
 * read 0.8 us after the strobe's rising edge. dwell<i>_mv is the first code at which category i
 * reads fail. Also printed: q - qb just before that strobe (fail side) and before the strobe of
 * the code above (pass side), against the detector's built-in +45 mV threshold, and how many
-* codes below the failure a category read pass again (reentries, expected 0).
+* codes below the failure a category read pass again (reentries, expected 0). Writes
+* canary_dwell.raw (the staircase, 0.2 us grid) in its run folder.
 *
 * Circuit: netlist/canary_bank.sp (4 canary tiles, 4 detectors), schematic leaves.
 
@@ -64,6 +65,8 @@ set num_threads=1
 tran 0.2u 434u 0 0.2u
 linearize v(vddr) v(fail0) v(fail1) v(fail2) v(fail3) v(xbank.q0) v(xbank.qb0) v(xbank.q1)
 + v(xbank.qb1) v(xbank.q2) v(xbank.qb2) v(xbank.q3) v(xbank.qb3)
+* the staircase on a 0.2 us grid for the datasheet plot (docs/canary_plots.py), in the run folder
+write canary_dwell.raw
 let ncode = 31
 let nerr = 0
 foreach i 0 1 2 3

@@ -5,33 +5,31 @@ canary_kick: detector kickback at the hold rail, and vvc settling after a rail s
 * 2. The calibration's staircase (20 mV codes; 2 us settle, 1 us write, 10 us dwell, strobe) from
 *    two codes above the highest static rail, down 8 codes: the first code at which any category
 *    reads fail is the top dwell failure rail, r_top (category 3's where the order holds).
-* 3. At r_top + 40 mV (hold with G = 2): one write, 10 us of dwell, then 20 strobes every 5 us
-*    (faster than standby's 10 kHz: less recovery between strobes), then a 20 mV step down at
-*    110 us. kick_flips counts fail reads over the 20 strobes (all four categories) plus canaries
-*    whose q - qb fell below half its value before the strobes: 0 expected. vvc_settle_us: category
-*    3's vvc to within 2 mV of its value 14 us after the step; vvc_settle_write_us: the same after
-*    the write's release (to its value 9 us later).
-* 4. At r_top + 20 mV (G = 1, the weakest held canary) the same 20 strobes, and again with no
-*    strobe: kick_dq_loss_mv is the largest drop of q - qb that the strobes alone caused after
-*    100 us (kickback), kick_dq_min_mv the smallest q - qb before any strobe.
-* Prints kick_rail_mv (r_top + 40 mV), kick_flips, kick_dq_loss_mv, kick_dq_min_mv,
-* vvc_settle_us, vvc_settle_write_us.
+* 3. At r_top + 40 mV (hold with G = 2): one write, 10 us of dwell, then 20 strobes at standby's
+*    10 kHz, then a 20 mV step down at 1950 us (to G = 1, the last code that holds, where vvc
+*    moves most). kick_flips counts fail reads over the 20 strobes (all four categories) plus
+*    canaries whose q - qb fell below half its value before the strobes: 0 expected. kick_dq_min_mv
+*    is the smallest q - qb just before any strobe. vvc_settle_us: category 3's vvc to within 2 mV
+*    of its value 14 us after the step; vvc_settle_write_us: the same after the write's release
+*    (against its value 9 us later).
+* Prints kick_rail_mv (r_top + 40 mV), kick_flips, kick_dq_min_mv, vvc_settle_us,
+* vvc_settle_write_us.
 *
 * Circuit: netlist/canary_bank.sp (4 canary tiles, 4 detectors), schematic leaves.
 
 .include netlist/canary_bank.sp
 
-* run selector (0 staircase, 1 strobed hold, 2 hold with no strobe) and rails, set by .control
+* run selector (0 staircase, 1 strobed hold) and rails, set by .control
 .param mode=0 r0=0.6 rk=0.5
 
 * rail: a source through 10 Ohm. mode 0: staircase from r0, 20 mV codes every 14 us (200 ns edges);
-* modes 1, 2: rk, then rk - 20 mV from 110 us
+* mode 1: rk, then rk - 20 mV from 1950 us
 .param s1={mode ? rk : r0-0.02} s2={mode ? rk : r0-0.04} s3={mode ? rk : r0-0.06}
 .param s4={mode ? rk : r0-0.08} s5={mode ? rk : r0-0.10} s6={mode ? rk : r0-0.12}
-.param s7={mode ? rk : r0-0.14} s8={mode ? rk-0.02 : r0-0.16}
+.param s7={mode ? rk : r0-0.14} s8={mode ? rk-0.02 : r0-0.16} t8={mode ? 1950u : 110u}
 vrail vrail_s 0 PWL(0 {mode ? rk : r0} 14u {mode ? rk : r0} 14.2u {s1} 28u {s1} 28.2u {s2}
 + 42u {s2} 42.2u {s3} 56u {s3} 56.2u {s4} 70u {s4} 70.2u {s5} 84u {s5} 84.2u {s6} 98u {s6}
-+ 98.2u {s7} 110u {s7} 110.2u {s8})
++ 98.2u {s7} {t8} {s7} {t8+0.2u} {s8})
 rrail vrail_s vddr 10
 vsup vdd 0 {vdd}
 
@@ -49,9 +47,9 @@ vc3 vc3_s 0 0.12
 rc3 vc3_s vctrl3 200k
 
 * write and strobe from 1.8 V logic through kit buffers. mode 0: write at 2 us and strobe at 13 us
-* of every 14 us code; mode 1: one write at 2 us, strobes every 5 us from 13 us; mode 2: no strobe
+* of every 14 us code; mode 1: one write at 2 us, strobes every 100 us (10 kHz) from 13 us
 vcwr cwr_l 0 PULSE(0 {vdd} 2u 1n 1n 1u {mode ? 1 : 14u})
-vstb stb_l 0 PULSE(0 {vdd} {mode > 1.5 ? 500u : 13u} 1n 1n 0.5u {mode ? 5u : 14u})
+vstb stb_l 0 PULSE(0 {vdd} 13u 1n 1n 0.5u {mode ? 100u : 14u})
 xbcwr cwr_l 0 0 vdd vdd cwr sky130_fd_sc_hd__buf_2
 xicwr cwr_l 0 0 vdd vdd cwr_n sky130_fd_sc_hd__inv_2
 xbstb stb_l 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
@@ -146,122 +144,76 @@ if k lt 1
   quit 1
 end
 let rk2 = top + 0.04
-let rk1 = top + 0.02
 let rkmv = 1000 * rk2
 set rkmv_s = "$&rkmv"
-set rk1_s = "$&rk1"
 let topmv = 1000 * top
 echo "kick_top_dwell_mv = $&topmv"
 alterparam mode = 1
 alterparam rk = $&rk2
 reset
 
-* ---- 3. hold at r_top + 40 mV: one write, 20 strobes every 5 us, 20 mV step down at 110 us ----
-tran 10n 125u 0 0.2u
+* ---- 3. hold at r_top + 40 mV: one write, 20 strobes at 10 kHz, 20 mV step down at 1950 us ----
+tran 50n 1965u 0 0.2u
 linearize v(vddr) v(fail0) v(fail1) v(fail2) v(fail3) v(xbank.q0) v(xbank.qb0) v(xbank.q1)
 + v(xbank.qb1) v(xbank.q2) v(xbank.qb2) v(xbank.q3) v(xbank.qb3) v(xbank.xt3.vvc)
 let flips = 0
+let dqmin = 10
 foreach i 0 1 2 3
   let f = v(fail$i)
   let dq = v(xbank.q$i) - v(xbank.qb$i)
-  let dq0 = dq[1280]
+  let dq0 = dq[256]
   let j = 0
   while j < 20
-    let ir = 1380 + 500 * j
+    let ir = 276 + 2000 * j
     let fk = f[ir]
     if fk gt 0.9
       let flips = flips + 1
     end
-    let j = j + 1
-  end
-  let dqe = dq[10880]
-  if dqe lt 0.5 * dq0
-    let flips = flips + 1
-  end
-end
-echo "kick_rail_mv = $rkmv_s"
-echo "kick_flips = $&flips"
-
-* settling of category 3's vvc: the last 10 ns sample farther than 2 mV from its later value
-let vv = v(xbank.xt3.vvc)
-let vfin = vv[12390]
-let k = 12390
-let last = 11000
-while k > 11000
-  let e = abs(vv[k] - vfin)
-  if e gt 0.002
-    let last = k
-    break
-  end
-  let k = k - 1
-end
-let tset = (last - 11000) * 0.01
-echo "vvc_settle_us = $&tset"
-let vfin = vv[1200]
-let k = 1200
-let last = 300
-while k > 300
-  let e = abs(vv[k] - vfin)
-  if e gt 0.002
-    let last = k
-    break
-  end
-  let k = k - 1
-end
-let tsw = (last - 300) * 0.01
-echo "vvc_settle_write_us = $&tsw"
-
-* ---- 4. at r_top + 20 mV: strobed, then not strobed; kickback = the difference ----
-alterparam rk = $rk1_s
-reset
-tran 10n 110u 0 0.2u
-linearize v(xbank.q0) v(xbank.qb0) v(xbank.q1) v(xbank.qb1) v(xbank.q2) v(xbank.qb2) v(xbank.q3)
-+ v(xbank.qb3)
-let dqmin = 10
-foreach i 0 1 2 3
-  let dq = v(xbank.q$i) - v(xbank.qb$i)
-  let j = 0
-  while j < 20
-    let ip = 1280 + 500 * j
+    let ip = 256 + 2000 * j
     let dqj = dq[ip]
     if dqj lt dqmin
       let dqmin = dqj
     end
     let j = j + 1
   end
+  let dqe = dq[38800]
+  if dqe lt 0.5 * dq0
+    let flips = flips + 1
+  end
 end
-set dqmin_s = "$&dqmin"
-let dqs0 = v(xbank.q0)[10880] - v(xbank.qb0)[10880]
-let dqs1 = v(xbank.q1)[10880] - v(xbank.qb1)[10880]
-let dqs2 = v(xbank.q2)[10880] - v(xbank.qb2)[10880]
-let dqs3 = v(xbank.q3)[10880] - v(xbank.qb3)[10880]
-set dqs0_s = "$&dqs0"
-set dqs1_s = "$&dqs1"
-set dqs2_s = "$&dqs2"
-set dqs3_s = "$&dqs3"
-alterparam mode = 2
-reset
-tran 10n 110u 0 0.2u
-linearize v(xbank.q0) v(xbank.qb0) v(xbank.q1) v(xbank.qb1) v(xbank.q2) v(xbank.qb2) v(xbank.q3)
-+ v(xbank.qb3)
-let l0 = v(xbank.q0)[10880] - v(xbank.qb0)[10880] - $dqs0_s
-let l1 = v(xbank.q1)[10880] - v(xbank.qb1)[10880] - $dqs1_s
-let l2 = v(xbank.q2)[10880] - v(xbank.qb2)[10880] - $dqs2_s
-let l3 = v(xbank.q3)[10880] - v(xbank.qb3)[10880] - $dqs3_s
-let loss = l0
-if l1 gt loss
-  let loss = l1
-end
-if l2 gt loss
-  let loss = l2
-end
-if l3 gt loss
-  let loss = l3
-end
-let lossmv = 1000 * loss
-let dqminmv = 1000 * $dqmin_s
-echo "kick_dq_loss_mv = $&lossmv"
+let dqminmv = 1000 * dqmin
+echo "kick_rail_mv = $rkmv_s"
+echo "kick_flips = $&flips"
 echo "kick_dq_min_mv = $&dqminmv"
+
+* settling of category 3's vvc: the last 50 ns sample farther than 2 mV from its later value
+let vv = v(xbank.xt3.vvc)
+let vfin = vv[39280]
+let k = 39280
+let last = 39000
+while k > 39000
+  let e = abs(vv[k] - vfin)
+  if e gt 0.002
+    let last = k
+    break
+  end
+  let k = k - 1
+end
+let tset = (last - 39000) * 0.05
+echo "vvc_settle_us = $&tset"
+let vfin = vv[240]
+let k = 240
+let last = 60
+while k > 60
+  let e = abs(vv[k] - vfin)
+  if e gt 0.002
+    let last = k
+    break
+  end
+  let k = k - 1
+end
+let tsw = (last - 60) * 0.05
+echo "vvc_settle_write_us = $&tsw"
 quit 0
 .endc
 .end

@@ -11,7 +11,7 @@ canary_static: static failure rail of each canary category (DC down-sweep of vdd
 * all the way down: a DC point that fails to converge and lands on the cell's metastable point
 * (q = qb) with the canaries held again just below is not a failure. The static rail errs high
 * against the 10 us dwell (canary_dwell).
-* Prints static0_mv .. static3_mv.
+* Prints static0_mv .. static3_mv; writes canary_static.raw (the saved curves) in its run folder.
 *
 * Circuit: netlist/canary_bank.sp (4 canary tiles, 4 detectors), schematic leaves.
 
@@ -58,6 +58,8 @@ xbank vddr vdd 0 vctrl1 vctrl2 vctrl3 vbn cwr cwr_n strobe fail0 fail1 fail2 fai
 .control
 set num_threads=1
 dc vrail 0.8 0.1 -0.001
+* curves for the datasheet plot (docs/canary_plots.py), in the run folder
+write canary_static.raw
 let thr = 0.045
 let nerr = 0
 foreach i 0 1 2 3

@@ -8,9 +8,10 @@
 * so the logic's power is simulated, not estimated. CLK is stopped (memctl idle); CLK_AO runs at 1 MHz.
 * Prints standby_uw, standby_ua (VDD and VREF together), i_vdd_ua, i_vref_ua, hold_code, rail_mv.
 *
-* The start code comes from a forced-rail DC sweep of the canary bank and regulator under this run's
-* models and corner (benches/power_dc.sh; this bench has no mismatch, so those are the deck's devices);
-* benches/retain_post.py start-code turns the sweep into start_code.raw, as for the retain bench.
+* The calibration (category 3, guard 1, as in retain) starts from CODE0 = 12 (0.44 V), two codes above
+* the static failure rail that retain finds for category 3 at typical (0.419 V, schematic, seed 1); at
+* another corner it steps down or up from there. The window's start allows four
+* codes; a calibration still running at SLEEP, or ended in CAL_ERR, fails the run.
 
 .include netlist/regulator.sp
 .include netlist/canary_bank.sp
@@ -20,7 +21,7 @@
 .include netlist/logic_cells.sp
 .include $ROOT/build/synth/gladrv_logic.spice
 
-.param cat=0 guard=2
+.param cat=3 guard=1 cstart=12
 .param tcal=1.2u ncodes=4
 .param ts={tcal + 4u + ncodes*20u + 10u}
 .param tm0={ts + 15u}
@@ -38,11 +39,11 @@ rvref vref_s vref 1k
 cvref vref 0 10p
 
 * ---- configuration pins ----
-vc0_4 c0_4 0 dc 0
-vc0_3 c0_3 0 dc 0
-vc0_2 c0_2 0 dc 0
-vc0_1 c0_1 0 dc 0
-vc0_0 c0_0 0 dc 0
+vc0_4 c0_4 0 {vdd*floor(cstart/16)}
+vc0_3 c0_3 0 {vdd*(floor(cstart/8) - 2*floor(cstart/16))}
+vc0_2 c0_2 0 {vdd*(floor(cstart/4) - 2*floor(cstart/8))}
+vc0_1 c0_1 0 {vdd*(floor(cstart/2) - 2*floor(cstart/4))}
+vc0_0 c0_0 0 {vdd*(cstart - 2*floor(cstart/2))}
 rc0_4 c0_4 code0_4 1k
 rc0_3 c0_3 code0_3 1k
 rc0_2 c0_2 code0_2 1k
@@ -98,14 +99,6 @@ rd15 host0 d15 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* the start code from the canaries' static rail (its own small DC deck), then the transient
-shell sh $ROOT/benches/power_dc.sh $ROOT
-load start_code.raw
-alter vc0_4 dc = $&c4v
-alter vc0_3 dc = $&c3v
-alter vc0_2 dc = $&c2v
-alter vc0_1 dc = $&c1v
-alter vc0_0 dc = $&c0v
 save i(vvdd) i(vvref) v(vddr) v(strobe) v(cal_done) v(cal_err) v(sleep)
 save v(code0) v(code1) v(code2) v(code3) v(code4)
 tran 10n $&tend 0 100n

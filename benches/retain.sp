@@ -1,33 +1,29 @@
 * retain: the whole gladrv circuit, one mismatch instance: DRV and canary sweeps, calibration, pattern write, standby, wake, read-back
 *
 * What it measures (figures printed by benches/retain_post.py, the bench's post script):
-*   drv_worst_mv, start_code   from forced-rail DC down-sweeps of this netlist and seed (benches/retain_dc.sh,
-*                              run first from this deck's control block; see there why in its own process)
+*   drv_worst_mv, start_code   forced-rail DC down-sweeps of this circuit and seed, both stored values
 *   stop_code, hold_code, rail_mv, margin_mv, entry_undershoot_mv, wake_us, bits_ok, errors
-*                              from the transient below: reset, calibration started two codes above the
-*                              category's static failure rail, checkerboard write ({pattern}: 0, or 1 for
-*                              the inverse), SLEEP, standby at the held rail, wake with a read every CLK
-*                              from SLEEP low, read-back of all 16 words
+*                              the transient: reset, calibration started two codes above the category's
+*                              static failure rail, checkerboard write ({pattern}: 0, or 1 for the
+*                              inverse), SLEEP, standby at the held rail, wake with a read every CLK from
+*                              SLEEP low, read-back of all 16 words
 *   leak_ratio_pct             array supply current at the held rail over its value at 1.8 V, the cells in
-*                              the written pattern (a third process after the transient, benches/
-*                              retain_dc.sh leak; the array's VDDR pin is probed)
+*                              the written pattern (the array's VDDR pin is probed)
+* How: benches/retain_run.sh runs this circuit in three ngspice processes one after the other (DC,
+* transient, leakage), taking it out of the retain_circuit wrapper, which this deck's own process never
+* instantiates: the co-simulated logic runs once per process and not in DC, and each process of the
+* whole circuit holds about 2.5 GB. The script says more.
 *
-* The circuit: the body of the top level (netlist/gladrv_core.sp) at this deck's top, so the array's
+* The circuit: the body of the top level (netlist/gladrv_core.sp) at the runs' top, so the array's
 * supply pin can be probed; its nets are the top's ports. The logic is the compiled RTL.
 * Host side: every input pin is driven from a bench source through 1 kOhm with 1 ns edges; CLK runs only
 * in the write window and the wake/read window (design-review finding R8); CLK_AO runs at 1 MHz.
 
-.include netlist/regulator.sp
-.include netlist/canary_bank.sp
-.include netlist/column.sp
-.include netlist/array.sp
-.include netlist/gladrv_core.sp
-.include netlist/logic_cosim.sp
-
-.model gladrv_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gladrv_logic.vvp"]
-
 .param pattern=0
-.param cat=0 guard=2
+.param cat=3 guard=1
+* category 3 and guard 1 for this first cut: at typical (schematic, seed 1) the canaries' static rails
+* were 0.38 V or less, 0.400, 0.411 and 0.419 V against a worst array DRV of 0.371 V; the model's c, G
+* sweep (not built yet) will choose them for the datasheet
 * host timing: CLK period, CAL, write window, SLEEP, wake
 .param tc=100n tcal=1.2u ncodes=4
 .param tw={tcal + 4u + ncodes*20u + 10u}
@@ -36,6 +32,17 @@
 .param tend={tk + 46*tc + 0.2u}
 * the timing as numbers for the post script (times.txt)
 .csparam tw={tw} ts={ts} tk={tk} tk5={tk-5u}
+
+* ---- the circuit, wrapped: this process never instantiates it (see the control block) ----
+.subckt retain_circuit
+.include netlist/regulator.sp
+.include netlist/canary_bank.sp
+.include netlist/column.sp
+.include netlist/array.sp
+.include netlist/gladrv_core.sp
+.include netlist/logic_cosim.sp
+
+.model gladrv_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gladrv_logic.vvp"]
 
 * ---- supplies: bench sources with their impedance ----
 vvdd vdd_s 0 {vdd}
@@ -52,8 +59,6 @@ sforce vforce_n vddr vfctl 0 sw_force
 vfctl vfctl 0 dc 0
 .model sw_force sw vt=0.9 vh=0.1 ron=0.1 roff=1e13
 
-* array supply current, for the leakage figure
-.probe i(xarr,52)
 
 * ---- configuration pins: start code (set from the DC part), category, guard ----
 vc0_4 c0_4 0 dc 0
@@ -155,32 +160,38 @@ ccd cal_done 0 5f
 cce cal_err 0 5f
 calarm alarm 0 5f
 
+.ends retain_circuit
+
 .options klu xtrtol=7
 .tran 10n {tend} 0 100n
 
+* this process's own circuit: one instance of each cell the runs use, every pin on one grounded net,
+* so that the sign-off tool, which supplies the cells a deck instantiates, writes them all to this
+* run's folder (cells.spice) for the runs; and an operating point of that, so the process has an analysis
+vidle idle 0 0
+ridle idle 0 1k
+xuse_bitcell idle idle idle idle idle bitcell
+xuse_precharge idle idle idle idle precharge
+xuse_write_driver idle idle idle idle idle idle write_driver
+xuse_sense_amp idle idle idle idle idle idle sense_amp
+xuse_wl_driver idle idle idle idle wl_driver
+xuse_canary_tile idle idle idle idle idle idle idle idle canary_tile
+xuse_detector idle idle idle idle idle idle detector
+xuse_dac_string idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle dac_string
+xuse_dac_mux idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle dac_mux
+xuse_bias idle idle idle idle idle idle idle idle bias
+xuse_ota idle idle idle idle idle idle idle idle idle idle ota
+xuse_pass_stage idle idle idle idle idle idle idle idle idle idle idle pass_stage
+xuse_power_switch idle idle idle power_switch
+xuse_buf_1 idle idle idle idle idle idle sky130_fd_sc_hd__buf_1
+xuse_buf_2 idle idle idle idle idle idle sky130_fd_sc_hd__buf_2
+xuse_inv_2 idle idle idle idle idle idle sky130_fd_sc_hd__inv_2
+xuse_dlygate4sd3_1 idle idle idle idle idle idle sky130_fd_sc_hd__dlygate4sd3_1
+
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-* the DC part first (its own process), then the start code it found
-shell sh $ROOT/benches/retain_dc.sh $ROOT
-load start_code.raw
-let sc = start_code
-alter vc0_4 dc = $&c4v
-alter vc0_3 dc = $&c3v
-alter vc0_2 dc = $&c2v
-alter vc0_1 dc = $&c1v
-alter vc0_0 dc = $&c0v
-echo "applied start code $&sc"
-save v(vddr) v(sleep) v(clk) v(cal) v(cwr) v(strobe) v(cal_done) v(cal_err) v(ready) v(alarm) v(abv)
-save v(code0) v(code1) v(code2) v(code3) v(code4) v(xreg.xcore.vtgt)
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-run
-rusage totaltime
-print tw ts tk > times.txt
-* the array's leakage at the held rail and at 1.8 V: a third process, once the rail is known
-meas tran vhold avg v(vddr) from=$&tk5 to=$&tk
-shell sh $ROOT/benches/retain_dc.sh $ROOT leak $&vhold
-wrdata tran.txt v(vddr) v(sleep) v(clk) v(cal) v(cwr) v(strobe) v(cal_done) v(cal_err) v(ready) v(alarm) v(abv) v(code0) v(code1) v(code2) v(code3) v(code4) v(xreg.xcore.vtgt) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* the three runs of the circuit, one after the other, in this folder
+op
+shell sh $ROOT/benches/retain_run.sh $ROOT
 .endc
 .end

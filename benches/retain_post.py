@@ -1,18 +1,20 @@
 #!/usr/bin/env python3
 """Measurements of the `retain` bench (whole gladrv circuit, one mismatch instance).
 
-The deck (benches/retain.sp) and its DC part (benches/retain_dc.sh) leave these files in the run folder:
+The runs of the deck (benches/retain.sp, benches/retain_run.sh) leave these files in the run folder:
   leak_18.txt,        the array's supply current with the cells in the written pattern, held at 4 mV
   leak_hold.txt       above and released at 1.8 V and at the held rail (after the transient)
-  dc_a.txt, dc_b.txt  forced-rail DC down-sweeps from 0.704 V (held) and 0.7 V (released) down, in the
-                      same two states, the canary centre cells set to 1 in both; wrdata with a name
-                      header; the array's current too
+  dc_a.txt, dc_b.txt  forced-rail DC down-sweeps from 0.704 V, chunk by chunk (each chunk's first point
+                      held), every array cell set to the checkerboard (a) or its inverse (b), the
+                      canaries held; wrdata with a name header a chunk
+  dc_c.txt            the same with the canary centre cells set to 1 and released, the array held
   tran.txt            the transient: calibration, pattern write, standby, wake and read-back
   run.sp              the deck as run (for vdd and the bench's timing parameters)
 
 Two uses:
-  retain_post.py chunk DIR a|b    during the DC part, after each chunk of a sweep: DIR/stop.raw holds
-                                  stop = 1 once an array cell and category c's canary have lost their states
+  retain_post.py chunk DIR a|b|c  during the DC part, after each chunk of a sweep: DIR/stop.raw holds
+                                  stop = 1 once an array cell (a, b) or category c's canary (c) has lost
+                                  its state
   retain_post.py start-code DIR   after the DC part: the canary category's static failure rail, the start
                                   code two codes above it, written as DIR/start_code.raw for the deck
   retain_post.py [DIR]            after the run (signoff's post): prints every figure as "name = number"
@@ -200,18 +202,19 @@ def released_sweep(path):
 
 
 def chunk_status(run_dir, sweep):
-    """After a chunk of the DC part: has the first array cell lost its state, and category c's canary?"""
-    deck = open(os.path.join(run_dir, "run.sp")).read()
-    cat = int(round(deck_param(deck, "cat")))
-    pat = 0 if sweep == "a" else 1
+    """After a chunk of the DC part: in sweeps a and b, has the first array cell lost its state; in
+    sweep c, has category c's canary?"""
     v, cols, path = released_sweep(os.path.join(run_dir, f"dc_{sweep}.txt"))
-    lost = any(state_loss_rail(v, column(cols, f"v(xarr.xc{c}.xb{r}.q)", path),
+    if sweep == "c":
+        deck = open(os.path.join(run_dir, "run.sp")).read()
+        cat = int(round(deck_param(deck, "cat")))
+        return state_loss_rail(v, column(cols, f"v(xcan.q{cat})", path),
+                               column(cols, f"v(xcan.qb{cat})", path), 1) > v[-1]
+    pat = 0 if sweep == "a" else 1
+    return any(state_loss_rail(v, column(cols, f"v(xarr.xc{c}.xb{r}.q)", path),
                                column(cols, f"v(xarr.xc{c}.xb{r}.qb)", path),
                                checker_bit(r, c, pat)) > v[-1]
                for r in range(NROW) for c in range(NCOL))
-    canary = state_loss_rail(v, column(cols, f"v(xcan.q{cat})", path),
-                             column(cols, f"v(xcan.qb{cat})", path), 1) > v[-1]
-    return lost, canary
 
 
 def highest_failing_code(rail):
@@ -440,7 +443,7 @@ def cmd_start_code(run_dir):
     deck = open(os.path.join(run_dir, "run.sp")).read()
     vdd = deck_param(deck, "vdd")
     cat = int(round(deck_param(deck, "cat")))
-    v, cols, path = released_sweep(os.path.join(run_dir, "dc_a.txt"))
+    v, cols, path = released_sweep(os.path.join(run_dir, "dc_c.txt"))
     q = column(cols, f"v(xcan.q{cat})", path)
     qb = column(cols, f"v(xcan.qb{cat})", path)
     rail = state_loss_rail(v, q, qb, 1)
@@ -456,9 +459,11 @@ def main(argv):
     try:
         if argv and argv[0] == "chunk":
             run_dir, sweep = argv[1], argv[2]
-            lost, canary = chunk_status(run_dir, sweep)
-            write_raw(os.path.join(run_dir, "stop.raw"), {"stop": float(lost and canary)})
-            print(f"chunk {sweep}: array cell lost {lost}, canary lost {canary}")
+            if sweep not in ("a", "b", "c"):
+                raise MeasureError(f"no sweep {sweep}")
+            lost = chunk_status(run_dir, sweep)
+            write_raw(os.path.join(run_dir, "stop.raw"), {"stop": float(lost)})
+            print(f"chunk {sweep}: first loss found {lost}")
             return 0
         if argv and argv[0] == "start-code":
             cmd_start_code(argv[1] if len(argv) > 1 else ".")

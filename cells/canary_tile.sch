@@ -305,12 +305,12 @@ C {devices/lab_pin.sym} 1850 800 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1810 800 0 0 {name=l216 sig_type=std_logic lab=vss}
 T {dummy 22: array cell, strapped q = vddr, qb = vss, wl = vss} 1460 480 0 0 0.2 0.2 {}
 T {centre-cell supply, sink and write path} 2310 -380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2350 -250 0 0 {name=MHDR L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2350 -250 0 0 {name=MHDR L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2370 -280 0 1 {name=l217 sig_type=std_logic lab=vddr}
 C {devices/lab_pin.sym} 2370 -220 0 1 {name=l218 sig_type=std_logic lab=vvc}
 C {devices/lab_pin.sym} 2370 -250 0 1 {name=l219 sig_type=std_logic lab=vddr}
 C {devices/lab_pin.sym} 2330 -250 0 0 {name=l220 sig_type=std_logic lab=vctrl}
-T {header M8 8/0.15, 4 fingers: carries the 10 nA sink at Vsg ~0.33 V (tt): category 0 fails near 0.33 V; L 0.15 as the cell's pull-up (longer pfet_01v8 L raises |Vth| out of reach at 0.2-0.6 V); W 8 for sigma(rail) < 10 mV (W 2 gave 15)} 2420 -260 0 0 0.2 0.2 {}
+T {header M8 4/0.15, 2 fingers: carries the 10 nA sink down to Vsg ~0.33 V at tt, where category 0 fails; L 0.15 as the cell's pull-up (a longer pfet_01v8 L raises |Vth| out of reach at 0.2-0.6 V); W 4 halves sigma(rail) against W 1} 2420 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2350 -80 0 0 {name=MSNK0 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2370 -110 0 1 {name=l221 sig_type=std_logic lab=vvc}
 C {devices/lab_pin.sym} 2370 -50 0 1 {name=l222 sig_type=std_logic lab=vss}

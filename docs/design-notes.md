@@ -69,7 +69,7 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
 - **The co-simulated logic runs once per ngspice process, and not in DC.** A DC analysis before the
   transient left the Icarus model unusable ("This VVP simulation has already run and can not be
   reused"), and in DC its outputs stayed at zero. Fix: `retain` runs its DC sweeps in a second ngspice
-  process on the same netlist text and seed (`benches/retain_dc.sh`), and every logic output is
+  process on the same netlist text and seed (`benches/retain_run.sh`), and every logic output is
   inactive at 0 (the switch enable is `sw_on`, turned into the gate's `sw_n` by a kit inverter, and
   `cwr_n` comes from a kit inverter), so the all-zero outputs of DC are the standby hold.
 - **A glitch set the asynchronous wake latch on every calibration start.** The wake latch (second
@@ -176,3 +176,70 @@ schematic, from `signoff sim` of the benches named, no mismatch (`--samples 0`).
    while the rail falls about 1 mV/ns, and offset took the rest. Fix: 1.6 uA tail (only while BLEED),
    W=4 L=0.5 input pair and W=2 L=1 load: nominal trip 24 mV under VSTOP at tt (was 38), samples 10 and
    40 mV, undershoot 5.5 and 9.9 mV.
+
+## Canary tile and detector
+
+Schematic figures from `signoff sim` with a private configuration listing the leaves canary_tile and
+detector (benches canary_static, canary_dwell, canary_kick, canary_idle, detector_threshold); corner and
+samples are named with each. "Sample" is a fixed-seed mismatch instance.
+
+1. **A long-L header carries nothing at these rails.** The plan asked for a long-L header; pfet_01v8's
+   |Vth| climbs with L (0.60 V at L 0.15, 0.97 V at L 2, tt), so a 0.42/2 header at Vsg 0.3 V passes
+   fA: the first DC sweep had vvc at 19 mV with the rail at 0.8 V. At Vsg 0.3 V, per um of W: L 0.15
+   2.1 nA, L 0.25 11 pA, L 0.5 0.2 pA (tt). Fix: L 0.15 (the cell's own pull-up device), W 4 (two
+   fingers) against two 5 nA sinks. The header's DIBL stays (category spacing 33 to 37 mV per 40 mV
+   of vctrl at tt, static).
+2. **Bitline restore ahead of the word line wrote the canaries back to '0'.** The first write path pulled
+   a centre-cell bitline blb low during cwr and restored it to vvc through an NMOS gated by cwr_n. The
+   kit inverter's cwr_n rises before the kit buffer's cwr falls, so blb returned to vvc while the access
+   device was still on: every canary ended each write as '0' (q - qb = -vddr at every code, tt).
+   Fix (first): a PMOS restore gated by cwr itself; then superseded by 3.
+3. **A floating bitline let a dead canary read pass.** With vvc collapsed, nothing held blb: the write's
+   release (cwr falling 1.8 V in 0.3 ns) kicked it to -0.35 V, the closed access device then conducted
+   from qb into blb, and q - qb settled at +90 mV on a cell with no supply (read pass, tt, rails 0.16
+   to 0.28 V). Fix: no driven bitline. The qb-side access device keeps its gate at vss and its bitline
+   at vvc (standby, as an array cell sees it), qb is written by a write NMOS sized as the q-side access
+   device, and a dummy of the write PMOS M7 (source and drain on qb) matches M7's kick from cwr_n.
+   Collapsed canaries now settle at q - qb = -10 to -45 mV (tt).
+4. **The failed state is a collapse, not a flip.** With a fixed 10 nA sink the header is the limit: one or
+   two codes below a category's knee vvc falls to tens of mV and both storage nodes follow, q = qb ~ 0.
+   A symmetric comparator reads its own offset there. Fix: a built-in detector threshold, pass only
+   when q - qb exceeds about 55 mV (item 7). The cell itself decides only at ff 70 C, where the header
+   is strong and categories 0 to 2 fail at the cell's own DRV (static 254, 259, 269 mV, below).
+5. **Detector with minimum inputs on the storage nodes: offset sigma 38 mV.** A PMOS StrongARM with
+   0.64/0.15 and 0.42/0.15 inputs had a clean nominal threshold (+45 mV) only with a slow tail (L 4; with
+   L 1 or less the X nodes reached vdd before the latch moved and decisions were noisy), and 20 samples
+   spread from -40 to +110 mV (detector_threshold, tt); in canary_dwell sample 2 a canary with q - qb =
+   -6 mV read pass. Larger gates on 2 fF storage nodes would kick them. Fix: sampling switches (closed
+   between strobes, opened by the strobe's edge one two-inverter delay before the StrongARM fires,
+   closed one delay after it resets), input pair 2/1, latch 0.84/0.5: sigma 8.7 mV (cm 0 V) and 12 mV
+   (cm 0.3 V), 20 samples at tt.
+6. **Detector memory.** With the sampled design the tail node t floated between strobes at a voltage that
+   depended on the last decision: a band of about 15 mV where reads alternated. Fix: t reset to vss with
+   xp, xn, op, on.
+7. **Input-width ratio does not set a threshold in the larger pair.** W(inp)/W(inn) = 1.5 gave +45 mV
+   with minimum devices, but with 2/1-class devices the drain junction grows with W as fast as the
+   current: 3/2 gave -20 mV, 4/2 about 0, 2/3 +25, 2/4 +10 (tt). Fix: equal inputs and a junction-only
+   load on xn (drain of an off nfet 1.26/0.15): +60, 50, 60, 50, 65 mV at tt, ss, ff, sf, fs (cm 0).
+8. **ngspice's default tolerances are far above the canary's charges.** chgtol 1e-14 C against ~1 fC
+   storage nodes and abstol 1 pA against a 5 nA sink: q - qb at a code moved by 40 mV between maximum
+   steps of 10 ns and 0.2 us, and with large steps a regenerated StrongARM flipped after one 3.5 ns step
+   (spurious fail reads at 0.54 V, tt). Fix: `.options reltol=1e-4 abstol=1e-15 chgtol=1e-17` in the
+   canary benches: the same figures to 0.1 mV at both step limits.
+9. **A DC point that fails to converge reads as a failure.** In canary_static (tt, sample 2) the point at
+   0.416 V fell to gmin stepping and landed on the metastable q = qb of three cells that held again
+   2 mV lower: static rails 60 mV high. Fix: the static rail is the highest rail from which a canary stays
+   failed all the way down.
+10. **Strobing faster than 10 kHz is not the same test.** At 200 kHz the sampling switch's charge, each
+   strobe, held the '0' node of a canary at +18 mV against its pull-down (tt, G = 1); at 10 kHz it
+   recovers between strobes. canary_kick strobes at 10 kHz.
+11. **Known, not met: vvc settling under 1 us at the knee.** One code above a category's failure vvc
+   moves about 130 mV for a 20 mV rail step and has little conductance (header and sink both near
+   saturation); it is within 5 mV in 2 us and within 2 mV in 3.5 to 4.6 us (tt, 2 samples). After a
+   write, the release kicks q and qb down 50 to 100 mV and q returns through the cell's own pull-up:
+   vvc within 2 mV in 2.4 to 3 us. Both fit the calibration's 2 us settle and 10 us dwell; doubling the
+   sink and header did not shorten the tail. Also: a written '1' does not follow vvc down (q stays
+   100 mV above vvc 20 us after a step); the calibration's write at each code resets it.
+12. **Known: the rails follow the header's PMOS corner, not the cell.** Against a fixed 5 nA bias the
+   category 0 static rail is 506 mV at ss 0 C, 349 at tt, 282 at sf 70 C, 254 at ff 70 C (category 3:
+   615, 432, 389, 285). How far the array's DRV moves with them is the rail_margin row's question (R10).
