@@ -35,6 +35,8 @@ Definitions (the specification and the architecture):
   wake_us            SLEEP falling to the moment Q first holds the correct word of a read
   bits_ok            bits of the 16 read-back words equal to the written checkerboard
   entry_undershoot_mv  rail_mv minus the lowest VDDR between SLEEP rising and SLEEP falling
+  cal_settle_mv      the largest |VDDR - VTGT| at the rising edges of the canary write in the calibration
+                     (design-review finding R1: the rail is at its code before each canary write)
 
 Any missing file, column or event is an error: the script prints the reason and exits non-zero, and prints
 no figure, so a run never shows an old or made-up value.
@@ -314,6 +316,21 @@ def value_at(t, y, at):
     return y[lo] + (y[hi] - y[lo]) * (at - t[lo]) / (t[hi] - t[lo])
 
 
+def settle_error(t, vddr, vtgt, cwr, vdd, until):
+    """Largest |VDDR - VTGT| at the rising edges of the canary write before `until`."""
+    worst, at = None, 0.0
+    while True:
+        edge = crossing(t, cwr, vdd / 2, True, after=at)
+        if edge is None or edge > until:
+            break
+        err = abs(value_at(t, vddr, edge) - value_at(t, vtgt, edge))
+        worst = err if worst is None else max(worst, err)
+        at = edge + 1e-9
+    if worst is None:
+        raise MeasureError("no canary write during the calibration")
+    return worst
+
+
 def word_at(t, qcols, at, vdd):
     """The 16-bit word on Q at a time, bit c from Q[c] against vdd/2."""
     w = 0
@@ -350,6 +367,7 @@ def analyse(run_dir):
         path = os.path.join(run_dir, name)
         sweeps[pat] = released_sweep(path)
     drv = array_drv(sweeps)
+    drv_worst = max(drv.values())
     figs["drv_worst_mv"] = 1e3 * drv_worst
 
     # ---- transient ----
@@ -379,6 +397,10 @@ def analyse(run_dir):
         return sum((1 << b) for b in range(5) if value_at(t, code_cols[b], at) > vdd / 2)
 
     hold_cal = code_at(tw)
+    # R1: the rail at VTGT before each canary write of the calibration (at each CWR rising edge)
+    cwr = column(cols, "v(cwr)", tpath)
+    vtgt = column(cols, "v(xreg.xcore.vtgt)", tpath)
+    figs["cal_settle_mv"] = 1e3 * settle_error(t, vddr, vtgt, cwr, vdd, t_done)
     t_sleep_up = crossing(t, sleep, vdd / 2, True, after=ts - 50e-9)
     t_sleep_dn = crossing(t, sleep, vdd / 2, False, after=t_sleep_up or ts)
     if t_sleep_up is None or t_sleep_dn is None:

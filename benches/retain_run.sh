@@ -19,9 +19,10 @@
 #   1. DC, dc_a.sp, dc_b.sp, dc_c.sp: sweep a sets every array cell to the checkerboard, sweep b to its
 #      inverse (each cell's two stored values), and releases them while the canaries stay held; sweep c
 #      releases the canary centre cells, set to 1, while the array stays held. Each sweeps the rail down
-#      from 0.504 V in 6 mV steps, in chunks of fourteen steps, each chunk's first point held by the
-#      fixture and the rest released (dc_a.txt, dc_b.txt, dc_c.txt, appended); a cell or canary that
-#      has lost its state by 0.5 V fails the run (retain_post.py). After each chunk retain_post.py chunk says whether the first array cell (a, b) or
+#      in 6 mV steps, in chunks of fourteen steps, each chunk's first point held by the fixture and the
+#      rest released (dc_a.txt, dc_b.txt, dc_c.txt, appended): a and b from 0.504 V, c from 0.756 V on
+#      the same grid (canaries fail up to about 0.62 V at ss, 0 C); a cell or canary that has lost its
+#      state by the sweep's first released point fails the run (retain_post.py). After each chunk retain_post.py chunk says whether the first array cell (a, b) or
 #      category c's canary (c) has lost its state: then the sweep stops, since the worst DRV is that
 #      first loss and the cells still held would read high, never low. No sweep goes below 0.1 V. At a step where a
 #      cell's state vanishes Newton must follow a jump: with ngspice's default of 50 iterations it gave
@@ -111,18 +112,18 @@ rm -f dc_a.txt dc_b.txt dc_c.txt start_code.raw tran.txt times.txt hold.txt leak
 for sweep in a b c; do
   inv=0; [ "$sweep" = b ] && inv=1
   win="(abs(v(vforce_n) - v(vwin_n)) < 0.001) ? 1 : 0"
-  if [ "$sweep" = c ]; then arr="1"; can="$win"; else arr="$win"; can="1"; fi
+  if [ "$sweep" = c ]; then arr="1"; can="$win"; v0=0.756; else arr="$win"; can="1"; v0=0.504; fi
   {
     cat dc_net.sp
     fixture $inv
-    echo "vwin vwin_n 0 dc 0.504"
+    echo "vwin vwin_n 0 dc $v0"
     echo "bset fset 0 v = $arr"
     echo "bsetc fsetc 0 v = $can"
     echo ".options itl2=400"
     control_head
     echo "set appendwrite"
     echo "setplot const"
-    echo "let vs = 0.504"
+    echo "let vs = $v0"
     echo "while vs > 0.1"
     echo "  alter vwin dc = \$&vs"
     echo "  let ve = vs - 0.084"

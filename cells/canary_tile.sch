@@ -6,11 +6,11 @@ S {}
 E {}
 T {canary_tile: 3x3 of the array's 6T cell; the centre cell is the canary} 0 -700 0 0 0.5 0.5 {}
 T {ports, in order: vddr vctrl vbn cwr cwr_n q qb vss} 0 -640 0 0 0.3 0.3 {}
-T {centre cell: supply vvc from vddr through the header (gate vctrl), a 5 nA sink on vvc (mirror of vbn),} 0 -600 0 0 0.25 0.25 {}
+T {centre cell: supply vvc from vddr through the header (gate vctrl), a 10 nA sink on vvc (two mirrors of vbn),} 0 -600 0 0 0.25 0.25 {}
 T {write while cwr is high: the q-side access device (gate cwr) writes q = vvc from bl = vvc, write PMOS M7} 0 -570 0 0 0.25 0.25 {}
 T {(gate cwr_n) beside it, a write NMOS pulls qb to vss. Between writes: word lines low, bl = blb = vvc,} 0 -540 0 0 0.25 0.25 {}
 T {as the array's cells see their precharged bitlines in standby. A collapsed vvc leaves q = qb = 0: the detector} 0 -510 0 0 0.25 0.25 {}
-T {reads that as fail (its built-in +45 mV threshold). Dummies: array cells strapped q = vddr, qb = vss, wl = vss.} 0 -480 0 0 0.25 0.25 {}
+T {reads that as fail (its built-in threshold, +55 mV at tt). Dummies: array cells strapped q = vddr, qb = vss, wl = vss.} 0 -480 0 0 0.25 0.25 {}
 T {Array cell sizes (do not change here; they follow the array): pull-up pfet 0.42/0.15, pull-down nfet 0.64/0.15,} 0 -450 0 0 0.25 0.25 {}
 T {access nfet 0.42/0.15.} 0 -420 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=vddr}
@@ -316,7 +316,7 @@ C {devices/lab_pin.sym} 2370 -110 0 1 {name=l221 sig_type=std_logic lab=vvc}
 C {devices/lab_pin.sym} 2370 -50 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2370 -80 0 1 {name=l223 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2330 -80 0 0 {name=l224 sig_type=std_logic lab=vbn}
-T {sink 0.5/4, two in parallel: 2:1 mirror of the vbn diode, 10 nA at tt: vvc settles within 1 us after a step or a write (one gave slow settling near the knee at ss)} 2420 -90 0 0 0.2 0.2 {}
+T {sink 0.5/4, two in parallel: 2:1 mirror of the vbn diode, 10 nA at tt: vvc follows a code step in ~0.5 us away from the knee (tens of us on cell leakage alone); at the knee 3 to 4.6 us to 2 mV} 2420 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2350 90 0 0 {name=MSNK1 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2370 60 0 1 {name=l225 sig_type=std_logic lab=vvc}
 C {devices/lab_pin.sym} 2370 120 0 1 {name=l226 sig_type=std_logic lab=vss}

@@ -6,9 +6,10 @@
 // precharge returns through the analog side's delay cell after the amplifiers have latched. The word read
 // is registered at the next rising CLK: a read's Q is valid after the next rising CLK.
 //
-// READY: low while ctrl reports the rail busy (calibration, standby); after busy falls, READY rises once
-// WakeCyc CLK cycles have passed, a count that covers the rail's return at the slow corner, 0 C. Access
-// while READY is low is ignored: no word line fires.
+// READY: low at once while ctrl reports the rail busy (calibration, standby), even with CLK stopped;
+// after busy falls, READY rises once WakeCyc CLK cycles have passed, a count that covers the rail's
+// return at the slow corner, 0 C. Access while READY is low is ignored: no word line fires (an access
+// at a low rail, with the word line at VDD, would disturb the row).
 `timescale 1ns / 1ps
 
 module memctl #(
@@ -31,11 +32,14 @@ module memctl #(
   output logic        ready
 );
 
-  // ---- busy from the always-on domain: two-flop synchroniser ----
+  // ---- busy from the always-on domain: set at once, released through two flops ----
+  // CLK may be stopped in standby, so busy sets the synchroniser asynchronously: READY falls and
+  // access stops at once, and the wake count restarts from zero at the first CLK edges after wake.
   logic busy_s1, busy_s;
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin busy_s1 <= 1'b1; busy_s <= 1'b1; end
-    else        begin busy_s1 <= busy; busy_s <= busy_s1; end
+  always_ff @(posedge clk or negedge rst_n or posedge busy) begin
+    if (!rst_n)    begin busy_s1 <= 1'b1; busy_s <= 1'b1; end
+    else if (busy) begin busy_s1 <= 1'b1; busy_s <= 1'b1; end
+    else           begin busy_s1 <= 1'b0; busy_s <= busy_s1; end
   end
 
   logic [3:0] wake_cnt_q;
@@ -62,7 +66,7 @@ module memctl #(
   logic [3:0] row_q;
   logic [15:0] d_q, q_q;
   logic       act, rdph, go;
-  assign go   = en & ready_q;
+  assign go   = en & ready_q & ~busy_s;
   assign act  = tp_q ^ tn_q;
   assign rdph = sn_q ^ sp_q;
 
@@ -105,6 +109,6 @@ module memctl #(
   assign sae   = rdph;
   assign wd    = d_q;
   assign q     = q_q;
-  assign ready = ready_q;
+  assign ready = ready_q & ~busy_s;
 
 endmodule

@@ -163,3 +163,18 @@ def test_released_sweep_drops_each_chunks_held_point(tmp_path):
         p.write_text(text)
         with pytest.raises(rp.MeasureError):
             rp.released_sweep(str(p))
+
+
+def test_settle_error_takes_the_worst_write_edge_and_needs_one():
+    t = [0, 1, 2, 3, 4, 5, 6]
+    cwr = [0, 1.8, 0, 0, 1.8, 0, 0]
+    vtgt = [0.4] * 7
+    # 3 mV off at the first edge (t = 0.5), 7 mV at the second (t = 3.5); both orders
+    for a, b in ((0.403, 0.407), (0.407, 0.403)):
+        vddr = [a, a, a, b, b, b, b]
+        assert rp.settle_error(t, vddr, vtgt, cwr, 1.8, 10) * 1e3 == pytest.approx(7.0, abs=1e-6)
+    # only edges before the calibration's end count
+    vddr = [0.403] * 3 + [0.43] * 4
+    assert rp.settle_error(t, vddr, vtgt, cwr, 1.8, 2.0) * 1e3 == pytest.approx(3.0, abs=1e-6)
+    with pytest.raises(rp.MeasureError):
+        rp.settle_error(t, vddr, vtgt, [0] * 7, 1.8, 10)

@@ -80,13 +80,36 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
   from the next state, so the asynchronous set sees one register and SLEEP only.
 - **gmin stepping drops the nodesets of the DC sweeps.** In one of the two sweeps all 256 cells started
   on their metastable point (q = qb = 0.80 V at a 1.8 V rail, tt, no mismatch): the operating point
-  needed gmin stepping, which discards nodesets. Fix: `.options itl1=1000` lets Newton converge from the
-  nodesets directly; the post script refuses any cell found off its set state at the sweep's start.
-  The kit's default gmin (1e-12 S at each junction) would add about as much current as the array leaks
-  at 1.8 V, so the sweeps set gmin to 1e-15 S (as the array's leakage bench does).
+  needed gmin stepping, which discards nodesets; raising itl1 helped once and failed again with
+  mismatch. Fix: a bench fixture of switches ties each cell's low node to ground at the first point of
+  a sweep only (the cell raises its other node itself, so the released point is close by); the post
+  script refuses any cell found off its set state at a released point. Tying both nodes (the high one
+  to the rail) put the canaries far from their own solution and lost them at the release.
+- **A flip at one cell corrupted others on the shared rail.** Where a cell's state vanishes, Newton did
+  not follow the jump in ngspice's default 50 DC iterations and fell back to gmin stepping, which put
+  other, still bistable cells off their states: in a sweep from 0.4 to 0.26 V (tt, seed 1) 149 cells
+  read as lost against 12 with the jump followed, and each fallback took about 30 s. Fix: itl2 = 400.
+  The canaries, which by design lose their states above the array's worst DRV, still set off such
+  fallbacks before the array's own first loss, so the array sweeps keep the canaries held and a third
+  sweep releases the canaries with the array held. The worst DRV is the first loss of each array
+  sweep, and the sweep stops there (chunks of fourteen 6 mV steps, each chunk's first point held).
+- **Leakage at 1e-15 S gmin converged ten times slower.** The kit's default gmin (1e-12 S at each
+  junction) would add about as much current as the array leaks at 1.8 V, so the leakage runs set
+  1e-15 S (as the array's leakage bench does); the DRV sweeps keep the default, since at 1e-15 S each
+  of their points took about ten times as many iterations.
+- **Memory: 2.5 GB a process.** With mismatch every MOS instance of the kit carries its own model
+  card: one ngspice process of the whole circuit holds about 2.5 GB (6 GB with the logic as
+  transistors). Three processes of each of four runs (the deck's own and its DC and leakage runs) ran
+  the 24 GB machine out of memory and the kernel killed runs. Fix: the deck's own process
+  instantiates nothing (the circuit sits in a wrapper that `benches/retain_run.sh` takes it out of)
+  and its three runs go one after the other; CI runs five benches at once.
 - **One array current needs the array at the bench's top.** `.probe` reaches only top-level instances,
   so the top's body is `netlist/gladrv_core.sp`, which `netlist/gladrv.sp` wraps as the subcircuit and
   `retain` includes at its own top, where `.probe i(xarr,52)` reads the array's VDDR pin.
+- **The power bench is too long for CI.** With the logic as its 488 synthesised cells at transistor
+  level (about 8700 MOS in all) a 10 us stretch took about 4 CPU minutes, and the bench (a calibration
+  and two 100 us strobe periods, about 310 us) did not finish in 30 minutes at tt. It runs outside CI
+  (`make power`) and the row is open in `signoff/pending`.
 - **Simulation time.** The first whole-circuit transient (about 128 us) took about 14 CPU minutes.
   ngspice reduces trtol to 1 for XSPICE devices (`xtrtol=7` restores the default) and each XSPICE event
   restarts the time step from a small value, about 15 time points for every CLK_AO edge; each Newton
@@ -220,7 +243,8 @@ samples are named with each. "Sample" is a fixed-seed mismatch instance.
 7. **Input-width ratio does not set a threshold in the larger pair.** W(inp)/W(inn) = 1.5 gave +45 mV
    with minimum devices, but with 2/1-class devices the drain junction grows with W as fast as the
    current: 3/2 gave -20 mV, 4/2 about 0, 2/3 +25, 2/4 +10 (tt). Fix: equal inputs and a junction-only
-   load on xn (drain of an off nfet 1.26/0.15): +60, 50, 60, 50, 65 mV at tt, ss, ff, sf, fs (cm 0).
+   load on xn (drain of an off nfet 1.26/0.15): +60, 50, 60, 50, 75 mV at tt, ss, ff, sf, fs with the
+   inputs at 0 V, and 45, 40, 55, 45, 45 mV at 0.3 V.
 8. **ngspice's default tolerances are far above the canary's charges.** chgtol 1e-14 C against ~1 fC
    storage nodes and abstol 1 pA against a 5 nA sink: q - qb at a code moved by 40 mV between maximum
    steps of 10 ns and 0.2 us, and with large steps a regenerated StrongARM flipped after one 3.5 ns step
@@ -241,5 +265,6 @@ samples are named with each. "Sample" is a fixed-seed mismatch instance.
    sink and header did not shorten the tail. Also: a written '1' does not follow vvc down (q stays
    100 mV above vvc 20 us after a step); the calibration's write at each code resets it.
 12. **Known: the rails follow the header's PMOS corner, not the cell.** Against a fixed 5 nA bias the
-   category 0 static rail is 506 mV at ss 0 C, 349 at tt, 282 at sf 70 C, 254 at ff 70 C (category 3:
-   615, 432, 389, 285). How far the array's DRV moves with them is the rail_margin row's question (R10).
+   category 0 static rail is 506 mV at ss 0 C, 346 to 353 at tt (2 samples), 282 at sf 70 C, 254 at
+   ff 70 C (category 3: 615, 426 to 437, 389, 285). How far the array's DRV moves with them is the
+   rail_margin row's question (R10).
