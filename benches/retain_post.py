@@ -297,7 +297,9 @@ def crossing(t, y, level, rising, after=0.0):
             continue
         a, b = y[i - 1], y[i]
         if (rising and a < level <= b) or (not rising and a > level >= b):
-            return t[i - 1] + (t[i] - t[i - 1]) * (level - a) / (b - a)
+            x = t[i - 1] + (t[i] - t[i - 1]) * (level - a) / (b - a)
+            if x > after:
+                return x
     return None
 
 

@@ -105,6 +105,8 @@ def test_crossing_direction_and_mean():
     assert rp.crossing(t, y, 0.5, False) == pytest.approx(1.5)
     assert rp.crossing(t, y, 0.5, True, after=1.0) == pytest.approx(2.5)
     assert rp.crossing(t, y, 2.0, True) is None
+    # a crossing before `after` in the segment that holds `after` does not count
+    assert rp.crossing(t, y, 0.5, True, after=0.6) == pytest.approx(2.5)
     # a ramp's mean over [1, 3] is its middle value; a factor of two would show
     assert rp.mean_between([0, 4], [0, 4], 1, 3) == pytest.approx(2.0)
 
