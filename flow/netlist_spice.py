@@ -67,6 +67,8 @@ def main(src, kit, out):
                 conn.append("vss")
             elif p in cell["connections"]:
                 conn.append(net(cell["connections"][p][0]))
+            elif typ.endswith("__conb_1") and p in ("HI", "LO"):
+                conn.append(f"nc_{k}_{p.lower()}")   # the tie cell's unused output
             else:
                 raise SystemExit(f"{cname}: pin {p} of {typ} unconnected")
         lines.append(f"x{k} " + " ".join(conn) + f" {typ}")
