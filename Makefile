@@ -15,10 +15,10 @@ CONFIGS      := $(wildcard signoff/*.toml)
 # runs at once: each whole-circuit ngspice process holds about 2.5 GB (6 GB for the power bench, whose
 # logic is transistors), one at a time for each retain run; five at once stay within a 24 GB machine
 SIGNOFF_JOBS ?= 5
-PLOT_RUN     ?= build/signoff/gladrv.sim.retain/spec/retain/tt_pattern_1_sample_1
+PLOT_RUN     ?= build/signoff/retain.sim.retain/spec/retain/tt_pattern_1_sample_1
 SIGNOFF_CFGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl synth sim unit test plots power power-corners clean
+.PHONY: all netlist rtl synth sim retain unit test plots power power-corners clean
 
 all: netlist rtl synth
 
@@ -50,9 +50,13 @@ build/synth/gladrv_logic.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py
 	  || { tail -30 build/synth/yosys.log; exit 1; }
 	$(PYTHON) flow/netlist_spice.py build/synth/gladrv_logic.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
 
-# ---- the main job: the whole circuit at typical ----
+# ---- the main job: the whole circuit at typical; retain at every corner (outside CI: 20 to 30 CPU
+# minutes a run at typical, longer at ff, 70 C) ----
 sim: all
-	signoff sim -j $(SIGNOFF_JOBS) signoff/gladrv.toml retain --corner tt
+	signoff sim -j $(SIGNOFF_JOBS) benches/retain.toml retain --corner tt
+
+retain: all
+	@set -e; for c in tt ss ff sf fs; do signoff sim -j $(SIGNOFF_JOBS) benches/retain.toml retain --corner $$c; done
 
 # ---- the project's own tests of its measurement code: retain's post script (pytest) and pm's
 # loop-gain probe against a loop with a known answer (plain ngspice, no kit) ----

@@ -25,7 +25,24 @@ feedback for standby supply scaling; J. Wang with B. Calhoun), sections 2.2, 3.2
 
 ## Results
 
+Every row of the specification, its limit, and the figures of the CI run of this commit (`make test`,
+`signoff run -j 5 signoff/gladrv.toml`), all **schematic** (transistor-level netlists from the xschem
+leaves, estimated wire capacitance, no extracted layout yet) unless marked. Two fixed-seed mismatch
+samples where the row has them; "s1/s2" are the seeds 1 and 2. Open rows are listed in
+`signoff/pending` with their reasons.
+
 RESULTS_TABLE
+
+Simulation cost (R8): CPU_LINE
+
+![rail through calibration, write, standby and wake](docs/retain_rail.png)
+
+The plot (`make plots`, from the retain run named in its title) shows the descent from 1.8 V, each
+code's settle to VTGT before its canary write (green), the detector strobes (red), the hold of the
+calibration, the pattern write at 1.8 V, the standby entry with its undershoot, the hold, and the wake.
+
+Block figures (schematic, the blocks' own benches, each datasheet names its runs): the regulator in
+`docs/regulator.md`, the canary tile and detector in `docs/canary.md`; the array's in the design notes.
 
 ## Sign-off
 

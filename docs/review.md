@@ -30,5 +30,5 @@ them was simulated by that review; the column "run" names what this project ran.
 | S1 | The rail-margin budget's lower bound 40 - 20G accepts, at G = 3, a canary that fails 20 mV below the worst DRV; calibration then protects only at its own temperature, and warming can leave the held rail below DRV while the canary still passes. | The plan's rule becomes: the spread (canary c's dwell failure rail minus the worst DRV) is at least 40 mV at every G (one code plus the 20 mV margin), with the upper bound 150 - 20G. c and G for the datasheet are chosen by the model's `make cg` under this rule. | not built: the model and its c, G sweep |
 | S2 | While VDDR is above VTGT the OTA holds VG at ground; at standby entry VG must then slew about 0.3 V while IMIN keeps discharging the rail: about 40 mV of undershoot. | The pass stage clamps VG near its regulating level while the rail is above the target (a replica of the follower, see the regulator's notes); `retain` prints entry_undershoot_mv and the project's own row entry_undershoot holds it to 10 mV. | open: the row runs at every corner in CI |
 | S3 | A short SLEEP-low pulse between CLK_AO edges turns the switch on without ctrl seeing it; when SLEEP returns high there is no new entry, no bleed and no BOOST, and the rail collapses below the hold. | ctrl latches SLEEP low asynchronously (`wake_q`, set by SLEEP low in standby) and keeps the switch on and the bleed off until the FSM has acknowledged it in ACTIVE; a later SLEEP high runs the whole entry (bleed, BOOST, rewrite). | not built: the logic bench case that shows it |
-| S4 | BOOST raises the OTA's gm tenfold but leaves Cc and IMIN, so the boosted loop can fall well below 45 degrees; `pm` named no BOOST state. | `pm` runs every load with BOOST off and on and prints the lower phase margin as pm_deg (both as pm_nom_deg and pm_boost_deg); the follower's minimum current rises under BOOST where needed. | open: the phase_margin row at every corner |
+| S4 | BOOST raises the OTA's gm tenfold but leaves Cc and IMIN, so the boosted loop can fall well below 45 degrees; `pm` named no BOOST state. | `pm` runs every load with BOOST off and on and prints the lower phase margin as pm_deg (both as pm_nom_deg and pm_boost_deg). Raising the follower's current under BOOST, as suggested, made the rail jump 14 mV when BOOST dropped; a zero resistor in series with Cc was used instead (37 deg to 89 deg boosted at tt, 10 nA, with an estimated load; see the design notes). | open: the phase_margin row at every corner in CI, with the array and canaries as the load |
 | S5 | Calibration that steps up held one code too high, and stop + G could pass code 31 and wrap to a low code. | In both directions the hold is the highest failing code plus G (stepping up: the first passing code minus one, plus G); a hold above 31 ends with CAL_ERR and leaves the part uncalibrated (six-bit sums in ctrl). | not built: the logic bench cases (both directions, the top) |
