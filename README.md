@@ -31,9 +31,36 @@ leaves, estimated wire capacitance, no extracted layout yet) unless marked. Two 
 samples where the row has them; "s1/s2" are the seeds 1 and 2. Open rows are listed in
 `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff | sf | fs | view | run |
+|---|---|---|---|---|---|---|---|---|
+| retention (bits read back, checkerboard) | 256 of 256 | not run in CI | - | - | - | - | schematic | open: `make retain` (benches/retain.toml), outside CI |
+| retention_inverse (inverse pattern, tt) | 256 of 256 | see below | | | | | schematic | open: `make sim` |
+| rail_margin (held rail - worst DRV) | 20 to 150 mV | not run in CI | - | - | - | - | schematic | open |
+| array_leakage (at the held rail / at 1.8 V) | at most 25 % | not run in CI | - | - | - | - | schematic | open |
+| wake_time (ss, 0 C) | at most 3 us | | not run in CI | | | | schematic | open |
+| standby_power (tt, 27 C) | at most 4 uW | not run in CI | | | | | transistors | open: `make power` (benches/power.toml) |
+| phase_margin (10 nA / 100 nA / 1 uA, lower of BOOST off and on) | at least 45 deg | 96.9 / 97.9 / 102.0 | 97.2 / 98.5 / 102.5 | 98.1 / 98.7 / 101.9 | 97.2 / 98.1 / 101.9 | 97.4 / 98.5 / 102.5 | schematic | CI: `signoff run signoff/gladrv.toml`, bench pm (met) |
+| startup (rail within 10 mV of its code from a supply ramp) | at most 10 us | 2.10 | 3.54 | 1.41 | 1.85 | 2.35 | schematic | CI, bench startup (met) |
+| tile_rail_extracted | at most 15 mV | not built | | | | | extracted | open: no layout yet |
+| model_agreement | at most 20 mV | not built | | | | | model | open: no model yet |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | | | | RTL | open |
+| flow_routed, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | not built | | | | | layout of the logic | open |
+| entry_undershoot (the project's row) | at most 10 mV | not run in CI | - | - | - | - | schematic | open, with retain |
+| stretch: standby_current_fast (ff, 70 C) | at most 1 uA | | | not run | | | transistors | printed only |
+| stretch: drv_tail_fit | at most 10 mV | not built | | | | | model | printed only |
 
-Simulation cost (R8): CPU_LINE
+The pm figures include the array and the four canary tiles as the regulator's load (their netlists),
+hold code 8 (0.36 V), with BOOST off and on. The retain bench ran in two CI runs of earlier commits of
+this session (e757050 and 3e24c33, both stopped before their figures were complete); what they showed
+is in the design notes: at tt (seed 2) the calibration started at code 14, failed category 3 at 12 and
+held 13 (0.46 V) with a worst DRV of 292 mV (166 mV above it, over the 150 mV limit), and the
+read-back of rows 1 to 15 was right while row 0 was disturbed at wake (fixed since: READY); at ss
+(seed 1) the target went negative at the standby entry (open). RETAIN_NOMINAL
+
+Simulation cost (R8): CI's run of this commit (pm and startup at every corner, the project's tests)
+took 328 s wall time on 8 cores. One whole-circuit `retain` run at typical took 20 to 30 CPU minutes
+in CI's runs of commits e757050 and 3e24c33 (the transient alone about 13 CPU minutes, over the
+4-minute budget), which is why retain runs outside CI for now.
 
 ![rail through calibration, write, standby and wake](docs/retain_rail.png)
 
@@ -72,6 +99,12 @@ prints.
 make netlist      # xschem leaves to build/cells/*.spice
 make rtl          # the logic compiled for ngspice's d_cosim (Icarus)
 make synth        # the logic as sky130_fd_sc_hd cells (Yosys), SPICE for the power bench
-make sim          # the main job: retain at typical
-make test         # everything from source, own tests, then signoff run on each configuration
+make sim          # the main job: retain at typical (benches/retain.toml; 20 to 30 CPU minutes a run)
+make retain       # retain at every corner (outside CI)
+make power        # the power bench at tt and ff (benches/power.toml; about 6 GB and an hour a run)
+make test         # everything from source, own tests, then signoff run on each configuration (CI)
+make plots        # the rail plot from a retain run (needs matplotlib)
 ```
+
+Tools the build uses, installed on this kind of machine: xschem, ngspice (with d_cosim and Icarus's
+libvvp), Icarus Verilog, Yosys, Python 3 with pytest (CI installs it), and `signoff`.

@@ -268,3 +268,19 @@ samples are named with each. "Sample" is a fixed-seed mismatch instance.
    category 0 static rail is 506 mV at ss 0 C, 346 to 353 at tt (2 samples), 282 at sf 70 C, 254 at
    ff 70 C (category 3: 615, 426 to 437, 389, 285). How far the array's DRV moves with them is the
    rail_margin row's question (R10).
+- **READY stayed high in standby, and row 0 was disturbed at wake.** memctl's READY and its wake count
+  are clocked by CLK, which stops in standby: READY kept its last value, the count was never cleared,
+  and at wake the first reads fired the word line of row 0 while the rail was still coming back from
+  the hold (word line at VDD, bitlines and cell at the low rail), which overwrote five of its cells
+  (retain, tt, seed 2, schematic: row 0 read 0xe2b3, the other 15 rows right). Fix: busy sets memctl's
+  synchroniser asynchronously; READY and access are gated by it at once, and the count restarts from
+  zero at the first CLK edges after wake.
+- **The retain bench is too long for CI.** In CI's run of this bench one run took 20 to 30 CPU minutes
+  at typical (three DC sweeps of the whole circuit, chunked, then a 130 us transient, then the
+  leakage runs), and at ff, 70 C the DC sweeps crawled (two chunks in 16 CPU minutes). It runs outside
+  CI (`make sim`, `make retain`) and its rows are open in `signoff/pending`.
+- **Open, not understood yet: the target went negative at standby entry at ss, 0 C.** In CI's run of
+  retain at ss (seed 1, schematic) the calibration held code 19 (0.58 V), but at the standby entry VTGT
+  read -0.67 V and the rail collapsed to about 10 mV for the whole standby. The tap mux or the string
+  node left its range; the other corners reached their hold. To be found with the regulator's entry
+  bench at ss before retain runs at the corners again.
