@@ -20,25 +20,15 @@ CODE_US = 14.0     # one staircase code: 2 us settle, 1 us write, 10 us dwell, s
 GRID_US = 0.2      # canary_dwell's linearised grid
 
 
+from rawfile import read_raw as _read_any  # noqa: E402
+
+
 def read_raw(path):
-    """Read an ngspice binary raw file (real data): {vector name: numpy array}."""
-    with open(path, 'rb') as f:
-        data = f.read()
-    mark = data.find(b'Binary:\n')
-    if mark < 0:
-        raise ValueError('%s: not a binary raw file' % path)
-    lines = data[:mark].decode('latin-1').split('\n')
-    field = {l.split(':', 1)[0]: l.split(':', 1)[1].strip() for l in lines if ':' in l}
-    nvar, npts = int(field['No. Variables']), int(field['No. Points'])
-    if 'complex' in field.get('Flags', ''):
+    """Read an ngspice binary raw file of a DC or transient run: {vector name: numpy array}."""
+    vectors = _read_any(path)
+    if any(np.iscomplexobj(v) for v in vectors.values()):
         raise ValueError('%s: complex data, expected a DC or transient run' % path)
-    first = lines.index('Variables:') + 1
-    names = [lines[first + k].split()[1].lower() for k in range(nvar)]
-    body = np.frombuffer(data[mark + len(b'Binary:\n'):], dtype='<f8', count=nvar * npts)
-    if body.size != nvar * npts:
-        raise ValueError('%s: cut short (%d of %d values)' % (path, body.size, nvar * npts))
-    table = body.reshape(npts, nvar)
-    return {n: table[:, k] for k, n in enumerate(names)}
+    return vectors
 
 
 def vec(d, name):

@@ -10,13 +10,13 @@ it is listed in `signoff/pending`). Figures name their run; all are schematic un
 | ID | finding | closed by | state |
 |---|---|---|---|
 | R1 | calibration cannot pull the rail down | `retain` at every corner: rail at VTGT before each canary write (plot in the README), retention and rail_margin rows | open: the bleed and the settle count are built (ctrl `S_BLEED`, `S_SETTLE`; pass stage's strong sink and comparator); the per-corner runs decide |
-| R2 | regulator stability against speed | phase_margin row (10 nA first, 100 nA, 1 uA); startup row | open: `pm` and `startup` run at every corner in CI |
-| R3 | entry undershoot | `retain` prints entry_undershoot_mv at every corner; the project's row entry_undershoot (at most 10 mV) | open |
+| R2 | regulator stability against speed | phase_margin row (10 nA first, 100 nA, 1 uA); startup row | closed: both rows met at every corner in CI (phase margin 96.9 to 102.5 deg, lower of BOOST off and on, the array and canaries as load; start-up 1.41 to 3.54 us; schematic) |
+| R3 | entry undershoot | `retain` prints entry_undershoot_mv at every corner; the project's row entry_undershoot (at most 10 mV) | open: the regulator's entry bench shows 4.3 to 5.7 mV at the five corners (schematic, no mismatch); retain, which holds the row, runs outside CI |
 | R4 | canary too slow for a 10 us dwell | `tile` bench at ss 0 C and ff 70 C (dwell rail against static rail); model_agreement | not built: the tile bench and the model |
 | R5 | detector kickback flips the canary | tile with its detector strobing 20 times at the hold rail; standby over 5 strobes with no code raise | open: the canary block's own bench `canary_kick`; the 5-strobe standby run is not built |
 | R6 | stale canary after calibration | `logic` bench case; `retain` prints hold_code after entry equal to stop + G | open: ctrl rewrites at the hold and after entry (`S_WRITE` with `hold_ph_q`, and on entry); the logic bench is not built |
 | R7 | unsafe or endless error exits | `logic` bench cases; one whole-circuit run with a detector held failed, outside CI | not built: the logic bench; the RTL has the exits (CAL_ERR, uncalibrated standby at code 31, ALARM) |
-| R8 | simulation time | CPU-minutes of one `retain` run at tt and CI wall time in the README | open: figures in the README |
+| R8 | simulation time | CPU-minutes of one `retain` run at tt and CI wall time in the README | open: the figures are in the README; a retain run takes 20 to 30 CPU minutes (the transient alone about 13, against a budget of 4), so retain runs outside CI |
 | R9 | model against transistors | model_agreement row | not built: the model |
 | R10 | one canary, one stored value, corners, seeds | rail_margin at 5 corners x 2 seeds; spread table in the datasheet | open |
 
@@ -28,7 +28,7 @@ them was simulated by that review; the column "run" names what this project ran.
 | ID | case | what was done | state |
 |---|---|---|---|
 | S1 | The rail-margin budget's lower bound 40 - 20G accepts, at G = 3, a canary that fails 20 mV below the worst DRV; calibration then protects only at its own temperature, and warming can leave the held rail below DRV while the canary still passes. | The plan's rule becomes: the spread (canary c's dwell failure rail minus the worst DRV) is at least 40 mV at every G (one code plus the 20 mV margin), with the upper bound 150 - 20G. c and G for the datasheet are chosen by the model's `make cg` under this rule. | not built: the model and its c, G sweep |
-| S2 | While VDDR is above VTGT the OTA holds VG at ground; at standby entry VG must then slew about 0.3 V while IMIN keeps discharging the rail: about 40 mV of undershoot. | The pass stage clamps VG near its regulating level while the rail is above the target (a replica of the follower, see the regulator's notes); `retain` prints entry_undershoot_mv and the project's own row entry_undershoot holds it to 10 mV. | open: the row runs at every corner in CI |
+| S2 | While VDDR is above VTGT the OTA holds VG at ground; at standby entry VG must then slew about 0.3 V while IMIN keeps discharging the rail: about 40 mV of undershoot. | The pass stage clamps VG near its regulating level while the rail is above the target (a replica of the follower, see the regulator's notes); `retain` prints entry_undershoot_mv and the project's own row entry_undershoot holds it to 10 mV. | open: the entry bench shows 4.3 to 5.7 mV at the five corners (9.9 mV in one mismatch sample); the row is in retain's configuration, outside CI |
 | S3 | A short SLEEP-low pulse between CLK_AO edges turns the switch on without ctrl seeing it; when SLEEP returns high there is no new entry, no bleed and no BOOST, and the rail collapses below the hold. | ctrl latches SLEEP low asynchronously (`wake_q`, set by SLEEP low in standby) and keeps the switch on and the bleed off until the FSM has acknowledged it in ACTIVE; a later SLEEP high runs the whole entry (bleed, BOOST, rewrite). | not built: the logic bench case that shows it |
-| S4 | BOOST raises the OTA's gm tenfold but leaves Cc and IMIN, so the boosted loop can fall well below 45 degrees; `pm` named no BOOST state. | `pm` runs every load with BOOST off and on and prints the lower phase margin as pm_deg (both as pm_nom_deg and pm_boost_deg). Raising the follower's current under BOOST, as suggested, made the rail jump 14 mV when BOOST dropped; a zero resistor in series with Cc was used instead (37 deg to 89 deg boosted at tt, 10 nA, with an estimated load; see the design notes). | open: the phase_margin row at every corner in CI, with the array and canaries as the load |
+| S4 | BOOST raises the OTA's gm tenfold but leaves Cc and IMIN, so the boosted loop can fall well below 45 degrees; `pm` named no BOOST state. | `pm` runs every load with BOOST off and on and prints the lower phase margin as pm_deg (both as pm_nom_deg and pm_boost_deg). Raising the follower's current under BOOST, as suggested, made the rail jump 14 mV when BOOST dropped; a zero resistor in series with Cc was used instead (37 deg to 89 deg boosted at tt, 10 nA, with an estimated load; see the design notes). | closed: the phase_margin row is met at every corner in CI with the array and canaries as the load |
 | S5 | Calibration that steps up held one code too high, and stop + G could pass code 31 and wrap to a low code. | In both directions the hold is the highest failing code plus G (stepping up: the first passing code minus one, plus G); a hold above 31 ends with CAL_ERR and leaves the part uncalibrated (six-bit sums in ctrl). | not built: the logic bench cases (both directions, the top) |
