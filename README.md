@@ -55,18 +55,20 @@ this session (e757050 and 3e24c33, both stopped before their figures were comple
 is in the design notes: at tt (seed 2) the calibration started at code 14, failed category 3 at 12 and
 held 13 (0.46 V) with a worst DRV of 292 mV (166 mV above it, over the 150 mV limit), and the
 read-back of rows 1 to 15 was right while row 0 was disturbed at wake (fixed since: READY); at ss
-(seed 1) the target went negative at the standby entry (open). RETAIN_NOMINAL
+(seed 1) the target went negative at the standby entry. A `make sim` run of commit 04276e2 at tt (no
+mismatch, inverse pattern) calibrated the same way (start 14, stop 12, hold 13, rail within 1 mV of
+VTGT before each write) but at the standby entry the target jumped above VREF and the rail rose to
+1.48 V instead of the hold: an open fault in the design notes. No rail plot is committed yet: no run
+of this commit has reached its hold at every step.
 
 Simulation cost (R8): CI's run of this commit (pm and startup at every corner, the project's tests)
 took 328 s wall time on 8 cores. One whole-circuit `retain` run at typical took 20 to 30 CPU minutes
 in CI's runs of commits e757050 and 3e24c33 (the transient alone about 13 CPU minutes, over the
 4-minute budget), which is why retain runs outside CI for now.
 
-![rail through calibration, write, standby and wake](docs/retain_rail.png)
-
-The plot (`make plots`, from the retain run named in its title) shows the descent from 1.8 V, each
-code's settle to VTGT before its canary write (green), the detector strobes (red), the hold of the
-calibration, the pattern write at 1.8 V, the standby entry with its undershoot, the hold, and the wake.
+`make plots` draws the rail of a retain run (docs/retain_rail.png): the descent from 1.8 V, each code's
+settle to VTGT before its canary write, the detector strobes, the calibration's hold, the pattern write,
+the standby entry with its undershoot, the hold and the wake. It is not committed yet (see above).
 
 Block figures (schematic, the blocks' own benches, each datasheet names its runs): the regulator in
 `docs/regulator.md`, the canary tile and detector in `docs/canary.md`; the array's in the design notes.

@@ -279,8 +279,14 @@ samples are named with each. "Sample" is a fixed-seed mismatch instance.
   at typical (three DC sweeps of the whole circuit, chunked, then a 130 us transient, then the
   leakage runs), and at ff, 70 C the DC sweeps crawled (two chunks in 16 CPU minutes). It runs outside
   CI (`make sim`, `make retain`) and its rows are open in `signoff/pending`.
-- **Open, not understood yet: the target went negative at standby entry at ss, 0 C.** In CI's run of
-  retain at ss (seed 1, schematic) the calibration held code 19 (0.58 V), but at the standby entry VTGT
-  read -0.67 V and the rail collapsed to about 10 mV for the whole standby. The tap mux or the string
-  node left its range; the other corners reached their hold. To be found with the regulator's entry
-  bench at ss before retain runs at the corners again.
+- **Open, not understood yet: the target leaves its range at standby entry.** In CI's run of retain at
+  ss (commit 3e24c33, seed 1, schematic) the calibration held code 19 (0.58 V), but at the standby entry
+  VTGT read -0.67 V and the rail collapsed to about 10 mV for the whole standby. In a `make sim` run at
+  tt (commit 04276e2, no mismatch, inverse pattern) the calibration started at 14, failed category 3 at
+  12 and held 13 (0.46 V) with the rail at VTGT within 1 mV before each write, but at the entry VTGT
+  jumped to 2.32 V (above VREF) and stayed there, so the rail rose to 1.48 V instead of the hold (the
+  data survived, at a high rail). In CI's run of commit e757050 (tt, seed 2) the same entry reached its
+  0.458 V hold. The tap mux output is a high-impedance node that only the OTA's gates load; suspects:
+  charge from the entry's switching (BLEED, BOOST, the clamp) onto it, or the loose transient tolerance
+  that the deck sets for speed (xtrtol = 7) on such a node. To be found with the regulator's entry
+  bench inside the whole circuit, with the default tolerance, before retain runs again.
