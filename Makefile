@@ -1,6 +1,6 @@
-# gladrv build: netlists from xschem, the logic, its synthesis, simulation and the sign-off check.
-# `make test` builds everything from source and runs `signoff run` whole on each configuration in
-# signoff/; only its last line SIGNOFF PASS is a sign-off.
+# gladrv build: netlists from xschem, the logic, its synthesis, the canary tile's layout, simulation and
+# the sign-off check. `make test` builds everything from source and runs `signoff run` whole on each
+# configuration in signoff/; only its last line SIGNOFF PASS is a sign-off.
 
 SHELL        := /bin/bash
 PDK_ROOT     ?= /opt/pdk
@@ -12,15 +12,19 @@ CELLS        := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETS    := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 RTL          := rtl/ctrl.sv rtl/memctl.sv rtl/gladrv_logic.sv
 CONFIGS      := $(wildcard signoff/*.toml)
-# runs at once: each whole-circuit ngspice process holds about 2.5 GB (6 GB for the power bench, whose
-# logic is transistors), one at a time for each retain run; five at once stay within a 24 GB machine
-SIGNOFF_JOBS ?= 5
-PLOT_RUN     ?= build/signoff/retain.sim.retain/spec/retain/tt_pattern_1_sample_1
 SIGNOFF_CFGS := $(filter-out %.limits.toml,$(CONFIGS))
+# runs at once: a whole-circuit ngspice process with mismatch holds about 2.5 GB, and the retain and
+# power benches run theirs one after the other; five at once stay within a 24 GB machine
+SIGNOFF_JOBS ?= 5
+# the retain run that `make plots` draws (after `make sim`)
+PLOT_RUN     ?= build/signoff/gladrv.sim.retain/spec/retain/tt
+UNIT_TESTS   := $(wildcard tests/*.test)
 
-.PHONY: all netlist rtl synth sim retain unit test plots power power-corners clean
+.PHONY: all netlist rtl synth sim retain standby unit test plots clean
 
-all: netlist rtl synth
+all: netlist rtl synth layout
+
+include layout/Makefile.inc
 
 # ---- leaf cells: xschem schematics to SPICE subcircuits ----
 netlist: $(CELL_NETS)
@@ -50,18 +54,24 @@ build/synth/gladrv_logic.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py
 	  || { tail -30 build/synth/yosys.log; exit 1; }
 	$(PYTHON) flow/netlist_spice.py build/synth/gladrv_logic.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
 
-# ---- the main job: the whole circuit at typical; retain at every corner (outside CI: 20 to 30 CPU
-# minutes a run at typical, longer at ff, 70 C) ----
+# ---- the main job: the whole circuit at typical (both samples of the inverse pattern's row run in
+# CI; this runs the bench once, with no mismatch, and prints all it measures) ----
 sim: all
-	signoff sim -j $(SIGNOFF_JOBS) benches/retain.toml retain --corner tt
+	signoff sim signoff/gladrv.toml retain --corner tt --samples 0
 
+# retain at every corner, no mismatch (CI runs the rows' samples)
 retain: all
-	@set -e; for c in tt ss ff sf fs; do signoff sim -j $(SIGNOFF_JOBS) benches/retain.toml retain --corner $$c; done
+	@set -e; for c in tt ss ff sf fs; do signoff sim signoff/gladrv.toml retain --corner $$c --samples 0; done
 
-# ---- the project's own tests of its measurement code: retain's post script (pytest) and pm's
-# loop-gain probe against a loop with a known answer (plain ngspice, no kit) ----
+# the standby bench (review L2): five strobe periods at every corner, outside CI (its figures are
+# recorded in the canary datasheet)
+standby: all
+	@set -e; for c in tt ss ff sf fs; do signoff sim benches/standby.toml standby --corner $$c; done
+
+# ---- the project's own tests of its measurement code (tcltest), and pm's loop-gain probe against a
+# loop with a known answer (plain ngspice, no kit) ----
 unit:
-	$(PYTHON) -m pytest -q tests
+	tclsh tests/all.tcl $(UNIT_TESTS)
 	mkdir -p build && cd build && ngspice -b ../tests/cases/tian_probe.sp > tian_probe.log 2>&1 \
 	  && grep -q '^tian_probe = pass' tian_probe.log || { cat tian_probe.log; exit 1; }
 
@@ -69,18 +79,10 @@ unit:
 test: all unit
 	@set -e; for c in $(SIGNOFF_CFGS); do echo "== signoff run $$c"; signoff run -j $(SIGNOFF_JOBS) $$c; done
 
-# ---- the power bench (too long for CI: about 6 GB and an hour of CPU a corner with the logic as
-# transistors): at the rows' corners, and at the other three; results are recorded in the README ----
-power: all
-	signoff sim -j 2 benches/power.toml power --corner tt
-	signoff sim -j 2 benches/power.toml power --corner ff
-
-power-corners: all
-	@set -e; for c in ss sf fs; do signoff sim -j 1 benches/power.toml power --corner $$c; done
-
-# ---- datasheet plots from a retain run (after make sim; needs matplotlib) ----
+# ---- the datasheet's rail plot from the typical retain run of `make sim` (gnuplot) ----
 plots:
-	$(PYTHON) docs/plots.py $(PLOT_RUN) docs "signoff sim retain, tt, inverse pattern, seed 1"
+	tclsh docs/retain_plot.tcl $(PLOT_RUN) docs/retain_rail.png \
+	  "retain, signoff sim signoff/gladrv.toml, tt, no mismatch, checkerboard (schematic, tile extracted)"
 
 clean:
 	rm -rf build

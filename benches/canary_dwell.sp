@@ -56,12 +56,21 @@ xbank vddr vdd 0 vctrl1 vctrl2 vctrl3 vbn cwr cwr_n strobe fail0 fail1 fail2 fai
 .save v(xbank.q0) v(xbank.qb0) v(xbank.q1) v(xbank.qb1) v(xbank.q2) v(xbank.qb2) v(xbank.q3) v(xbank.qb3)
 
 * storage nodes hold ~1 fC and the sink is 5 nA: ngspice's default chgtol (10 fC) and abstol (1 pA)
-* let the time step run past them (results moved by 40 mV of q - qb); these settle to 0.1 mV
-.options reltol=1e-4 abstol=1e-15 chgtol=1e-17
+* let the time step run past them (results moved by 40 mV of q - qb); these settle to 0.1 mV. With
+* deftol=1 (canary_spread.tcl deftol, review L9) the run keeps ngspice's defaults instead; the control
+* block reads the choice as the value of vdeftol.
+.param deftol=0
+vdeftol ndeftol 0 {deftol}
+rdeftol ndeftol 0 1meg
 
 * code k: fail read 13.8 us into the code (grid index 70k+69), q - qb 12.8 us in (70k+64)
 .control
 set num_threads=1
+let deftol = @vdeftol[dc]
+if deftol lt 0.5
+  option reltol=1e-4 abstol=1e-15 chgtol=1e-17
+end
+echo "transient tolerances: deftol = $&deftol"
 tran 0.2u 434u 0 0.2u
 linearize v(vddr) v(fail0) v(fail1) v(fail2) v(fail3) v(xbank.q0) v(xbank.qb0) v(xbank.q1)
 + v(xbank.qb1) v(xbank.q2) v(xbank.qb2) v(xbank.q3) v(xbank.qb3)

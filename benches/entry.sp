@@ -25,11 +25,12 @@ Vdl  vdl 0 pwl(0 0 1u {vdd})
 Vref vref_s 0 pwl(0 0 1u {vref})
 Rref vref_s vref 100
 
-* buffer inputs: 2 ns edges
-.param tr=2n
+* buffer inputs: 2 ns edges; skew moves BLEED's entry and wake edges against SW_N's (design review L3:
+* the entry must stay clean with them 1 ns apart either way: --at skew=1n and skew=-1n)
+.param tr=2n skew=0
 Vsw  sw_i  0 pwl(0 0 8u 0 {8u+tr} {vdd} 40u {vdd} {40u+tr} 0)
 Vbst bst_i 0 pwl(0 0 8u 0 {8u+tr} {vdd} 16u {vdd} {16u+tr} 0 30u 0 {30u+tr} {vdd} 33u {vdd} {33u+tr} 0)
-Vbld bld_i 0 pwl(0 0 8u 0 {8u+tr} {vdd} 16u {vdd} {16u+tr} 0 30u 0 {30u+tr} {vdd} 33u {vdd} {33u+tr} 0 40u 0)
+Vbld bld_i 0 pwl(0 0 {8u+skew} 0 {8u+skew+tr} {vdd} 16u {vdd} {16u+tr} 0 30u 0 {30u+tr} {vdd} 33u {vdd} {33u+tr} 0 40u 0)
 Vlo  lo_i  0 pwl(0 0 30u 0 {30u+tr} {vdd})
 Vhi  hi_i  0 pwl(0 0 1u {vdd} 30u {vdd} {30u+tr} 0)
 Xb0 lo_i  0 0 vdl vdl code0 sky130_fd_sc_hd__buf_2

@@ -1,12 +1,24 @@
 // gladrv retention controller, clocked by CLK_AO (1 MHz in benches).
 //
 // Calibrates the standby rail from CODE0 against canary category c (CAT), holds it GUARD codes above
-// the highest failing code, and tracks in standby: a strobe every STROBE_PERIOD cycles, a failure of
-// category c raises the code by one and rewrites the canaries, and the code never falls.
+// the highest failing code, and tracks in standby: every StrobePeriod cycles (100 us, 10 kHz) the
+// canaries get calibration's own test, a failure of category c raises the code by one, and the code
+// never falls.
 //
-// Per code (calibration and each step): BLEED (strong sink until the rail passes the tap three codes
-// above the target, reported by abv), SETTLE (a count while IMIN and the loop finish: design-review
-// finding R1), WRITE (canary rewrite), DWELL (10 us), STROBE, EVAL.
+// Per code of a calibration: BLEED (strong sink until the rail passes the tap three codes above the
+// target, reported by abv), SETTLE (a count while IMIN and the loop finish: design-review finding R1),
+// WRITE (canary rewrite), DWELL (10 us), STROBE, EVAL. At the hold the canaries are rewritten once more
+// (R6) before the return to active.
+//
+// Standby (second design review, L2): the entry and each raise run BLEED and SETTLE to the code, then
+// TRACK with the FSM clock gated off. The 7-bit prescaler counts the whole period, the rewrite and dwell
+// included: it runs without a stop from the standby entry on and its hit, once every StrobePeriod cycles,
+// starts calibration's test from TRACK: WRITE (the same one-cycle CWR), DWELL, STROBE, EVAL. The strobe
+// comes WriteCyc + DwellCyc cycles (12 us) after the hit, so strobes are exactly StrobePeriod cycles
+// apart, and every standby strobe reads a canary written 11 us before it at the rail it tests (before,
+// TRACK strobed on the hit itself, and the first strobe read a canary last written at the entry, which
+// could have kept collapsing for 100 us after a dwell that calibration had passed). The test's write
+// before the first strobe is also the rewrite at the standby's hold (R6).
 //
 // Wake (second review of the plan, case 3): SLEEP low in standby turns the switch on and the bleed off
 // at once and is latched asynchronously (wake_q) until the FSM has acknowledged it in ACTIVE, so a short
@@ -100,14 +112,18 @@ module ctrl #(
     else if (wake_ack) wake_q <= 1'b0;
   end
 
-  // ---- 7-bit prescaler for the standby strobe; the FSM clock is gated off between strobes ----
+  // ---- 7-bit prescaler for the standby test; the FSM clock is gated off in TRACK between hits ----
+  // It runs through the whole standby (entry, raises, rewrite, dwell, strobe), so the period from
+  // strobe to strobe is StrobePeriod cycles whatever the FSM does inside it; it is held at zero outside
+  // standby and in ALARM.
   logic [6:0] presc_q;
-  logic       presc_hit;
-  assign presc_hit = (presc_q == 7'(StrobePeriod - 1));
+  logic       presc_hit, presc_run;
+  assign presc_run = stby_q & (state_q != S_ALARM);
+  assign presc_hit = presc_run & (presc_q == 7'(StrobePeriod - 1));
   always_ff @(posedge clk_ao or negedge rst_n) begin
-    if (!rst_n)                                presc_q <= '0;
-    else if (state_q != S_TRACK || presc_hit)  presc_q <= '0;
-    else                                       presc_q <= presc_q + 7'd1;
+    if (!rst_n)                       presc_q <= '0;
+    else if (!presc_run || presc_hit) presc_q <= '0;
+    else                              presc_q <= presc_q + 7'd1;
   end
 
   logic gate_en, gclk;
@@ -191,12 +207,18 @@ module ctrl #(
         end
       end
 
+      // calibration: the canary write follows; standby: the rail is at the code, wait for the hit
       S_SETTLE: begin
         cnt_d = cnt_q + 4'd1;
         if (cnt_q == 4'(SettleCyc - 1)) begin
-          cnt_d   = '0;
-          cwr_d   = 1'b1;
-          state_d = S_WRITE;
+          cnt_d = '0;
+          if (mode_cal_q) begin
+            cwr_d   = 1'b1;
+            state_d = S_WRITE;
+          end else begin
+            boost_d = 1'b0;
+            state_d = S_TRACK;
+          end
         end
       end
 
@@ -209,11 +231,9 @@ module ctrl #(
             calib_d = 1'b1;
             done_d  = 1'b1;
             state_d = S_ACTIVE;
-          end else if (mode_cal_q) begin
-            state_d = S_DWELL;
           end else begin
-            boost_d = 1'b0;
-            state_d = S_TRACK;
+            // a calibration code, or the standby test started by the prescaler's hit
+            state_d = S_DWELL;
           end
         end
       end
@@ -278,10 +298,12 @@ module ctrl #(
         end
       end
 
+      // the hit starts calibration's test: rewrite (CWR as in calibration), dwell, strobe
       S_TRACK: begin
         if (presc_hit) begin
-          strobe_d = 1'b1;
-          state_d  = S_STROBE;
+          cnt_d   = '0;
+          cwr_d   = 1'b1;
+          state_d = S_WRITE;
         end
       end
 

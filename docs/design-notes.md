@@ -117,6 +117,70 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
   iterations for nothing the pins need: those pins now carry an estimated 2 fF gate load, and the
   buffers stay where an analog block drives the logic. A 10 us stretch went from 55 s to 35 s.
 
+- **READY stayed high in standby, and row 0 was disturbed at wake.** memctl's READY and its wake count
+  are clocked by CLK, which stops in standby: READY kept its last value, the count was never cleared,
+  and at wake the first reads fired the word line of row 0 while the rail was still coming back from
+  the hold (word line at VDD, bitlines and cell at the low rail), which overwrote five of its cells
+  (retain, tt, seed 2, schematic: row 0 read 0xe2b3, the other 15 rows right). Fix: busy sets memctl's
+  synchroniser asynchronously; READY and access are gated by it at once, and the count restarts from
+  zero at the first CLK edges after wake.
+- **The target left its range at standby entry (design review L3); closed.** In the first session's
+  whole-circuit runs VTGT read -0.67 V (ss, seed 1) and +2.32 V (tt, no mismatch, inverse) after the
+  entry: the junction-clamp levels of a node the solver had cut off from the string. Those runs started
+  from an operating point with .nodeset hints on the string and loosened the step control. Fix: a
+  0.27 pF MIM (11 x 11 um) on VTGT and on VSTOP in the tap mux (a code step still settles to 0.7 mV in
+  1.9 us at ss, `dac`), no .nodeset and no operating point in the whole circuit (a supply ramp from
+  zero state), and every retain run fails where VTGT leaves 0.19 to 0.83 V after reset. The regulator's
+  entry bench with BLEED's entry edge 1 ns after and 1 ns before SW_N's: undershoot 5.17 and 5.26 mV,
+  entry 3.20 and 3.17 us (tt, no mismatch, `signoff sim ... entry --at skew=1n` and `skew=-1n`). The
+  clamp pair's source switch was left where it was: with the MIM its charge moves VTGT by a few mV for
+  tens of ns (release_droop_mv in the entry bench).
+- **.nodeset made every Newton iteration of the whole circuit ten times slower.** An operating point of
+  the whole circuit (tt, no mismatch) took 340 iterations and 170 s of device load (0.5 s an
+  iteration) with the 47 .nodeset lines of the string taps and bias; without them 219 iterations and
+  8 s (36 ms an iteration); the regulator alone, 3 ms. This was the first session's "crawl" of the DC
+  sweeps. Fix: no .nodeset in any whole-circuit deck; the transient starts from a supply ramp (uic).
+- **A DC sweep lost every cell to its metastable point where the set-state fixture let go.** With each
+  cell's low node tied to ground through a bench switch at the first point of a sweep, the released
+  points landed every cell on q = qb (two cells, tt, with and without mismatch, switch on 1 kOhm to
+  1 GOhm, release at the same rail or 1 to 20 mV lower); with a conductance B-source the first released
+  point held and the next fell over. ngspice's Newton at the next sweep point went to the saddle in 56
+  iterations in all, not through a fallback. Cause not found. Fix: the static sweeps are a pseudo-
+  transient: backward Euler with steps of up to 0.5 s while the rail falls 8 mV a second, so each point
+  starts from the last one as the cell would, and a state that vanishes goes to the other within a step.
+  This also lets every cell lose its state in one pass (the others are not disturbed), so each cell's
+  DRV in both states comes from two passes, and the canaries' static rails from the same run.
+- **The DRV from a crossing reads low.** With 4 mV steps the margin's zero crossing, interpolated, sat
+  3.7 mV under the same cell's fine re-sweep (tt, no mismatch: 180.2 against 183.9 mV): the state is
+  gone between two points and the crossing lies past the jump. Fix: a cell's DRV is the rail of the
+  last point where its state held (it errs high by at most a step).
+- **The default gmin across each junction raises the DRV at ss 0 C** (canary notes, item 17). The
+  static sweeps, the 1.8 V current and the transient all run at gmin 1e-15 S.
+- **A calibration's stop depends on the transient's step control (design review L9, open).** Two runs
+  of the same circuit at tt with no mismatch, from code 14: with a 100 ns step limit category 3 never
+  failed down to code 9 (0.38 V) within its dwell; with 300 ns it failed at code 12 (0.44 V), as the
+  first session's run did. The canary decides on femtocoulombs; the canary work holds the fix.
+- **The co-simulation reports "time reversal" after rejected time points (review L8, open).** Icarus
+  advanced to a tentative analog time point that ngspice then rejected and went back more than a
+  tick: 18 messages in a 122 us run (tt), each 0.6 to 0.9 ns back, all in the first 3 ns after a
+  CLK_AO edge while the canary write and strobe lines switch. Icarus waits for the analog time to
+  catch up, so its events there are late by less than 1 ns against a 1 us clock period; the logic
+  changes state only at clock edges. retain's log check fails a run on these lines all the same.
+- **The retain transient is over its budget (3 attempts, open).** The whole circuit (about 3100 MOS)
+  costs 24 to 36 ms a Newton iteration, about 4 iterations a time point. After every clock edge ngspice
+  restarts its step from a tenth of a nanosecond and doubles it: 19 time points a CLK_AO half period in
+  the calibration (42 a microsecond), 14 an edge in the write and read windows at 10 MHz (266 a
+  microsecond). Attempts, each a run at tt with no mismatch (`signoff sim`, private configuration of
+  the bench): (1) the first cut, a 122 us timeline with a 100 ns step limit: 23,075 iterations, 12.3
+  CPU minutes; (2) CLK_AO edges of 100 ns and a 300 ns step limit: 10 time points a half period instead
+  of 19, 11 % fewer iterations over the first 40 us; the host clock's edges 5 ns, the calibration's
+  slack one code, no idle window (the 1.8 V current comes from the static sweeps): transient 12 to 13
+  CPU minutes under CI-like load; (3) looser transient tolerances (reltol 2e-3, trtol 20): 21 % less
+  CPU, but the read-back lost 80 bits and the calibration stopped a code lower, so they were not kept;
+  (4) KLU in the static sweeps halved their CPU (57 s for the first run). The read and write windows
+  (7 us at 10 MHz) cost as much as the 80 us of calibration: 400 to 500 time points a microsecond while
+  bit lines, sense amplifiers and word lines switch. CI's figures are in the README.
+
 ## Regulator
 
 Failures met while designing the retention regulator (`dac_string`, `dac_mux`, `bias`, `ota`,
@@ -268,25 +332,72 @@ samples are named with each. "Sample" is a fixed-seed mismatch instance.
    category 0 static rail is 506 mV at ss 0 C, 346 to 353 at tt (2 samples), 282 at sf 70 C, 254 at
    ff 70 C (category 3: 615, 426 to 437, 389, 285). How far the array's DRV moves with them is the
    rail_margin row's question (R10).
-- **READY stayed high in standby, and row 0 was disturbed at wake.** memctl's READY and its wake count
-  are clocked by CLK, which stops in standby: READY kept its last value, the count was never cleared,
-  and at wake the first reads fired the word line of row 0 while the rail was still coming back from
-  the hold (word line at VDD, bitlines and cell at the low rail), which overwrote five of its cells
-  (retain, tt, seed 2, schematic: row 0 read 0xe2b3, the other 15 rows right). Fix: busy sets memctl's
-  synchroniser asynchronously; READY and access are gated by it at once, and the count restarts from
-  zero at the first CLK edges after wake.
-- **The retain bench is too long for CI.** In CI's run of this bench one run took 20 to 30 CPU minutes
-  at typical (three DC sweeps of the whole circuit, chunked, then a 130 us transient, then the
-  leakage runs), and at ff, 70 C the DC sweeps crawled (two chunks in 16 CPU minutes). It runs outside
-  CI (`make sim`, `make retain`) and its rows are open in `signoff/pending`.
-- **Open, not understood yet: the target leaves its range at standby entry.** In CI's run of retain at
-  ss (commit 3e24c33, seed 1, schematic) the calibration held code 19 (0.58 V), but at the standby entry
-  VTGT read -0.67 V and the rail collapsed to about 10 mV for the whole standby. In a `make sim` run at
-  tt (commit 04276e2, no mismatch, inverse pattern) the calibration started at 14, failed category 3 at
-  12 and held 13 (0.46 V) with the rail at VTGT within 1 mV before each write, but at the entry VTGT
-  jumped to 2.32 V (above VREF) and stayed there, so the rail rose to 1.48 V instead of the hold (the
-  data survived, at a high rail). In CI's run of commit e757050 (tt, seed 2) the same entry reached its
-  0.458 V hold. The tap mux output is a high-impedance node that only the OTA's gates load; suspects:
-  charge from the entry's switching (BLEED, BOOST, the clamp) onto it, or the loose transient tolerance
-  that the deck sets for speed (xtrtol = 7) on such a node. To be found with the regulator's entry
-  bench inside the whole circuit, with the default tolerance, before retain runs again.
+13. **A sink on the NMOS's leakage moves the knee against the DRV (review L1's fix, not built).** In
+   this kit the cell loses its '0' node first (pull-down on at the rail against the pull-up's and the
+   access device's leakage) at every corner but sf: the single-cell DRV means of the review rise from
+   sf 70 C (108 mV) through ss 0 C (203), tt (218) and ff 70 C (280) to fs 0 C (404), in the order of
+   the ratio of a pull-up's current at Vsg 0.3 V to a pull-down's off current (cell sizes, nominal,
+   gmin 1e-15): 316, 5.5e4, 5.5e4, 1.7e4 (hot), 5.8e6. A header on vctrl against a sink that copies
+   the NMOS leakage collapses where the header's current meets the sink's: its knee rises with the
+   PMOS threshold and falls with the NMOS leakage, the other way round. The currents rule it out as
+   well: a cell-size nfet carries 0.9 fA at Vgs 0 and 20 fA on the 120 mV tap at ss 0 C (1.3 pA and
+   18 pA at ff 70 C), so vvc (about 5 fF) would settle in milliseconds at ss; against four such
+   devices on a 0.2 V tap even a 0.42/1 header showed no knee above the cell's own rail (static rails
+   185, 120, 245, 85, 370 mV at tt, ss, ff, sf, fs, those of a bare cell). Exploratory decks of the
+   canary work (nominal, schematic).
+14. **A Vt-neutral level shift tracks the DRV statically, and the 10 us dwell cannot see it.** Header
+   2/0.15 on vctrl into its twin, a diode-connected pfet_01v8 2/0.15 from vvc to vss: vvc = vddr -
+   vctrl - a few mV, whatever the corner. Static rails of a cell behind such a shift (category 3,
+   nominal, gmin 1e-15) sat 15, -27, 33, 24 and 41 mV from the review's worst-of-256 DRVs at tt, ss,
+   ff, sf, fs (68 mV end to end; a 2:1 sink 83 mV, lvt devices 93 mV, a 0.42/0.15 header against
+   a 3-finger sink 106 mV, its cell's leakage showing at sf). In the tile (canary_static and
+   canary_dwell, tt, nominal) the static rails were 209, 231, 260, 291 mV, but in the dwell no
+   category failed down to 0.16 V (category 3's q - qb 99 mV there): a cell written full-swing and
+   left below its DRV drifts on leakage for far longer than 10 us (as in the array's notes). The tile
+   went back to the first cut.
+15. **An equalised write (both nodes to vvc, then released) regenerates to whichever side the release
+   kicks and the mismatch favour.** With both storage nodes written to vvc by PMOS the cell did fail
+   in the dwell, at the rail where it stops regenerating within 10 us (tt, nominal: 220 mV for
+   category 0 and 3 alike, pass-side q - qb only 50 to 60 mV); with both access devices on cwr the
+   word line's release kicked q below qb and every code read '0' (q - qb = -0.67 V at 0.76 V).
+   Regeneration time tracks the cell's speed, not its DRV, and a cell whose mismatch favours '0'
+   would fail at every code: not pursued.
+16. **A replica of the failing node tracks the DRV at four corners, statically; the kill is open.** The
+   '0' node copied beside the cell: a cell pull-up leaking at a fixed Vsg = dV (its gate on a level
+   shift, header L 0.2 against an L 0.15 twin: dV about 0.13 V + vctrl) against a cell pull-down on
+   at the rail. Its output trips (nominal, static, gmin 1e-15; vctrl 120 mV) at 385, 340, 430 and
+   545 mV at tt, ss, ff and fs: 85, 73, 78 and 66 mV over the review's worst-of-256 DRVs, 19 mV end to
+   end. At sf it never trips; there the '1' node fails first, and its copy (a pull-up on at the rail
+   against a pull-down leaking on the 120 mV tap) trips at 125, 200 and 275 mV with 1, 4 and 16
+   pull-downs, and not at all at the other corners. What is open: a kill that collapses the canary
+   when either copy trips at every corner (a 4 um nfet on vvc against a 0.42/0.15 header loses at fs,
+   where every category then read 375 to 380 mV), and the speed at ss 0 C, where the copy's currents
+   are a few pA at dV 0.13 to 0.25 V. Prototype in the canary work's scratch configuration, not built.
+17. **ngspice's default gmin raises the DRV at ss 0 C.** gmin (1e-12 S across each junction, 0.3 pA at
+   0.3 V) is some 300 times the off current of a cell device at ss 0 C (0.9 fA): a cell behind the
+   level shift of item 14 held down to 240 mV at gmin 1e-15 and to 300 mV at the default (tt 315 and
+   310; ff, sf and fs unchanged). drv_cell and retain's DC sweeps run at the default, so their ss 0 C
+   DRVs read tens of mV high; the spread table (canary.md) uses the same default, as the rail_margin
+   row does.
+18. **One process for the DRV sweeps and the canary bank: 65 s a sweep.** With the four tiles and
+   detectors in the same netlist every DC point of the 64 single-cell sweeps solved the bank too (11
+   sweeps in 12 CPU minutes, tt). Fix: canary_spread.tcl runs drv_cell and canary_dwell as two
+   processes on the same header, seed and cells (about 5 CPU minutes each at tt).
+19. **A cell with no mismatch has no DRV by crossing.** drv_cell at samples 0 (tt) found no cell losing
+   a state: the symmetric cell's nodes converge without crossing. The spread bench runs with mismatch
+   samples only.
+20. **Known, not met: the first cut's rails against the DRV of the same seed.** canary_spread (tt, ss,
+   ff, sf, fs; seeds 1 and 2): category 0's spread (dwell rail minus mean + 2.9 sigma of 32 cells) is
+   33 and -6 mV at tt, 199 and 167 at ss, -145 and -99 at ff, 103 and 63 at sf, -132 and -167 at fs:
+   366 mV end to end against the rail_margin window's 110, and no category and guard fit (the table
+   in canary.md). At ff and fs every category fails under the estimate.
+21. **ngspice's default tolerances move the dwell rails (review L9, confirmed).** canary_spread deftol
+   (tt): with seed 1 the defaults moved three categories by up to two codes (category 3: 400 to
+   360 mV) and read pass on canaries with q - qb of 7 and -1 mV; with seed 2 they gave the same rails.
+   The staircase ran about four times faster (2.5 CPU minutes for both seeds). The whole circuit
+   needs the canary benches' tolerances to decide these canaries.
+22. **Known: the detector's threshold sits inside the overlap of the reads near the knee.** Over the
+   ten spread runs q - qb before the strobe at the first failing code reached 57 mV (ff, seed 1,
+   category 2) and at the code above it fell to 42 mV (sf, seed 2, category 0), against a threshold of
+   45 to 75 mV over the corners with sigma 9 to 12 mV: near the knee the detector's offset, not the
+   canary, decides the code. Not changed in this round.

@@ -32,3 +32,20 @@ them was simulated by that review; the column "run" names what this project ran.
 | S3 | A short SLEEP-low pulse between CLK_AO edges turns the switch on without ctrl seeing it; when SLEEP returns high there is no new entry, no bleed and no BOOST, and the rail collapses below the hold. | ctrl latches SLEEP low asynchronously (`wake_q`, set by SLEEP low in standby) and keeps the switch on and the bleed off until the FSM has acknowledged it in ACTIVE; a later SLEEP high runs the whole entry (bleed, BOOST, rewrite). | not built: the logic bench case that shows it |
 | S4 | BOOST raises the OTA's gm tenfold but leaves Cc and IMIN, so the boosted loop can fall well below 45 degrees; `pm` named no BOOST state. | `pm` runs every load with BOOST off and on and prints the lower phase margin as pm_deg (both as pm_nom_deg and pm_boost_deg). Raising the follower's current under BOOST, as suggested, made the rail jump 14 mV when BOOST dropped; a zero resistor in series with Cc was used instead (37 deg to 89 deg boosted at tt, 10 nA, with an estimated load; see the design notes). | closed: the phase_margin row is met at every corner in CI with the array and canaries as the load |
 | S5 | Calibration that steps up held one code too high, and stop + G could pass code 31 and wrap to a low code. | In both directions the hold is the highest failing code plus G (stepping up: the first passing code minus one, plus G); a hold above 31 ends with CAL_ERR and leaves the part uncalibrated (six-bit sums in ctrl). | not built: the logic bench cases (both directions, the top) |
+
+## Review of the first landed circuit
+
+The findings of the design review of the first whole circuit at typical (L1 to L9), each with the run
+that closes it and its state after this round. Figures name their run; all are schematic.
+
+| ID | finding | closed by | state |
+|---|---|---|---|
+| L1 | the canaries measure the header's PMOS threshold, not the array's DRV | a table at 5 corners x 2 seeds of each category's dwell failure rail against the worst DRV of the same instance; rail_margin met at every corner in CI | open: the table is built (`docs/canary.md`, bench `spread`, 10 runs): no category and guard fits at all ten; four sink designs tried and recorded (design notes, canary items 13 to 16); rail_margin and retention stay in `signoff/pending` |
+| L2 | standby tests the canary differently from calibration | a standby bench over five strobes at every corner: no raise at the chosen c and G, one raise then none at G = 0 | see the standby bench's state in `docs/canary.md` and `signoff/pending` |
+| L3 | the tap-mux output leaves its range at standby entry | the failing cases enter cleanly; the entry bench with the SW_N and BLEED edges skewed 1 ns both ways | closed: MIM filters on VTGT and VSTOP, no .nodeset and no operating point in the whole circuit, VTGT checked in every retain run (0.19 to 0.83 V after reset); the entry bench at tt with BLEED 1 ns after and before SW_N: undershoot 5.17 and 5.26 mV; the retain runs of this commit enter cleanly (README) |
+| L4 | the DC part of retain can hang | every retain run ends within its minutes | closed: no co-simulated logic in the static sweeps (the logic's outputs held by bench sources); CI's retain runs end (README) |
+| L5 | retain costs too much for CI | CPU-minutes of each bench and CI's wall time in the README; CI green | open: retain is one Tcl command bench of two ngspice processes (static sweeps, then one transient), in CI at every corner; one run costs more than the 8 CPU-minutes asked (README, design notes: three attempts) |
+| L6 | the power row has no figure | standby_power met in CI at tt; standby_current_fast printed at ff | see the README's results table and `signoff/pending` |
+| L7 | the worst DRV is one number from a fragile sweep | the worst cell's DRV re-swept with the rest held; the two figures within 6 mV | built: retain prints drv_worst_mv and drv_check_mv and the worst cell (row, column, stored value); CI's figures in the README |
+| L8 | co-simulation errors go unread | logs free of co-simulation errors; a broken log fails the bench (own test) | built: every process's log is read and any error, "time reversal" or "behind vtime" line fails the run; the own tests `log-2` and `log-3` of `tests/retain.test` show it; whether CI's runs are free of them is in the README |
+| L9 | the whole circuit decides the canaries with tolerances the canary bench rejected | once per corner, the stop code at default against the canary bench's tolerances | open: the canary bench at defaults moved a category's dwell rail by up to two codes (tt, seed 1; `docs/canary.md`); the whole circuit still runs at the defaults, for its cost |
