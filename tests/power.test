@@ -220,7 +220,7 @@ test config-pins {CODE0 = 13 sets bits 3, 2 and 0; CAT = 2 and GUARD = 1} -body 
 # ---- the logic alone: the gate-level run and the two parts ----
 
 test read-vcd {the changes of each net, in seconds (timescale 1 ps)} -body {
-    set c [read_vcd [file join $cases power_gates.vcd]]
+    set c [read_vcd [file join $cases power_gates_vcd.txt]]
     list [llength [dict get $c clk]] [lindex [dict get $c clk] end] [dict get $c n1] [dict get $c n2]
 } -result {7 {2.6e-6 1} {{0.0 x} {1e-9 1} {5e-7 0} {1.5e-6 1}} {{0.0 0}}}
 
@@ -233,12 +233,12 @@ test read-vcd-garbled {a VCD with no timescale fails} -body {
 } -returnCodes error -match glob -result {*has no timescale}
 
 test final-value {a net's last value, and an unknown last value fails} -body {
-    set c [read_vcd [file join $cases power_gates.vcd]]
+    set c [read_vcd [file join $cases power_gates_vcd.txt]]
     list [final_value $c n1] [final_value $c n2] [catch {final_value $c n3} msg] $msg
 } -result {1 0 1 {net n3 ends at 'x' in the gate-level run}}
 
 test switching {the nets that change after a time (to an unknown value too), not before it} -body {
-    set c [read_vcd [file join $cases power_gates.vcd]]
+    set c [read_vcd [file join $cases power_gates_vcd.txt]]
     list [lsort [dict keys [switching $c 1.2e-6]]] [lsort [dict keys [switching $c 2.1e-6]]]
 } -result {{clk n1 n3} {clk n3}}
 

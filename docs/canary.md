@@ -174,3 +174,15 @@ RUNS_DIR docs/canary_spread.png TITLE` from the bench's run folders (gnuplot).
 - One stored value only ('1'); R10's both-values check is not built, and would not help this tile,
   whose failure is the header's collapse and takes either value down alike.
 - Every figure here is schematic; none is from the extracted tile.
+- The tile's layout (`layout/canary_tile.tcl`, `docs/canary_tile_layout.png`) is drawn against this
+  first-cut schematic; `signoff/canary_tile.toml` holds its DRC, LVS and the row on the tile alone, and
+  every bench of `signoff/gladrv.toml` simulates it extracted. The tile bench's figures (failure rail
+  under a 10 us dwell, category 3, schematic and extracted) are in the README.
+
+## Standby test (design review L2)
+
+In standby every strobe repeats calibration's test: the prescaler's hit, 12 us before the strobe,
+rewrites the canaries (CWR, one CLK_AO cycle), they dwell 10 us, and the strobe reads them
+(`rtl/ctrl.sv`); the strobes stay 100 us apart. The standby bench (`benches/standby.tcl`,
+`benches/standby.toml`, `make standby`) is built but has no valid figure yet: the design notes say why
+("The standby bench gives no valid figure yet").

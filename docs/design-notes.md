@@ -181,6 +181,29 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
   (7 us at 10 MHz) cost as much as the 80 us of calibration: 400 to 500 time points a microsecond while
   bit lines, sense amplifiers and word lines switch. CI's figures are in the README.
 
+- **Standby strobed a canary last written at the entry (design review L2).** TRACK strobed on the
+  prescaler's hit with no rewrite, so the first strobe read a canary that could have kept collapsing
+  for 100 us after a dwell that calibration had passed. Fix (rtl/ctrl.sv): every standby strobe repeats
+  calibration's test: the prescaler counts the whole 100 us period from the entry on and its hit starts
+  WRITE (the same one-cycle CWR), a 10 us dwell, STROBE and EVAL, so strobes stay 100 us apart and each
+  reads a canary written 11 us before it; the entry and a raise end in TRACK with no write of their own
+  (the test's write before the first strobe is R6's rewrite at the hold). Checked in Icarus with a
+  behavioural canary: strobes 100 us apart with CWR 12 us before each; G = 0 one raise, G = 1 none; a
+  SLEEP-low pulse in a dwell wakes at once; CAL_ERR at code 31, then ALARM with the switch on. The FSM
+  clock now runs about 14 cycles in 100 in standby instead of 2 or 3.
+- **The standby bench gives no valid figure yet (open).** Its runs at tt (benches/standby.toml, no
+  mismatch, c = 3, CODE0 14; the regulator, the canary bank, 16 bitcells with the array's measured
+  leakage as the rest of the load, the logic co-simulated): at the canary tolerances (reltol 1e-4,
+  abstol 1e-15, chgtol 1e-17) STROBE stayed high from 39.5 to 58.5 us and standby's CWR pulses lasted
+  0.5 us from a falling CLK_AO edge: the co-simulation lost or shifted logic events with no error in
+  the log (the logic compiled at 1 fs precision gave the same waveforms); at ngspice's defaults the
+  calibration read q - qb = 13.8 mV as a pass (stop two codes low) and the log held "time reversal"
+  lines. The bench now fails any CWR or STROBE pulse outside 0.9 to 1.1 us. About 68 CPU-minutes a run
+  at tt (12 ms a Newton iteration for about 900 MOS, 25 to 40 time points a CLK_AO edge at the canary
+  tolerances). The array's standby current for its load took over 3 CPU-minutes as an operating point
+  with the cells set by .ic; a transient from the .ic states with uic, averaged over 5.5 to 6 us, is
+  used instead.
+
 ## Regulator
 
 Failures met while designing the retention regulator (`dac_string`, `dac_mux`, `bias`, `ota`,
