@@ -17,7 +17,7 @@ SIGNOFF_CFGS := $(filter-out %.limits.toml,$(CONFIGS))
 # power benches run theirs one after the other; five at once stay within a 24 GB machine
 SIGNOFF_JOBS ?= 5
 # the retain run that `make plots` draws (after `make sim`)
-PLOT_RUN     ?= build/signoff/gladrv.sim.retain/spec/retain/tt
+PLOT_RUN     ?= build/signoff/retain.sim.retain/spec/retain/tt
 UNIT_TESTS   := $(wildcard tests/*.test)
 
 .PHONY: all netlist rtl synth sim retain standby unit test plots clean
@@ -54,14 +54,14 @@ build/synth/gladrv_logic.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py
 	  || { tail -30 build/synth/yosys.log; exit 1; }
 	$(PYTHON) flow/netlist_spice.py build/synth/gladrv_logic.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
 
-# ---- the main job: the whole circuit at typical (both samples of the inverse pattern's row run in
-# CI; this runs the bench once, with no mismatch, and prints all it measures) ----
+# ---- the main job: the whole circuit at typical, outside CI (benches/retain.toml: its mismatch runs
+# exceed CI's budget); once, with no mismatch, printing all it measures ----
 sim: all
-	signoff sim signoff/gladrv.toml retain --corner tt --samples 0
+	signoff sim benches/retain.toml retain --corner tt --samples 0
 
-# retain at every corner, no mismatch (CI runs the rows' samples)
+# retain at every corner, no mismatch (outside CI, as all of retain; the rows need two samples a corner)
 retain: all
-	@set -e; for c in tt ss ff sf fs; do signoff sim signoff/gladrv.toml retain --corner $$c --samples 0; done
+	@set -e; for c in tt ss ff sf fs; do signoff sim benches/retain.toml retain --corner $$c --samples 0; done
 
 # the standby bench (review L2): five strobe periods at every corner, outside CI (its figures are
 # recorded in the canary datasheet)
@@ -82,7 +82,7 @@ test: all unit
 # ---- the datasheet's rail plot from the typical retain run of `make sim` (gnuplot) ----
 plots:
 	tclsh docs/retain_plot.tcl $(PLOT_RUN) docs/retain_rail.png \
-	  "retain, signoff sim signoff/gladrv.toml, tt, no mismatch, checkerboard (schematic, tile extracted)"
+	  "retain, signoff sim benches/retain.toml, tt, no mismatch, checkerboard (schematic, tile extracted)"
 
 clean:
 	rm -rf build
