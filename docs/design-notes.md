@@ -191,6 +191,18 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
   behavioural canary: strobes 100 us apart with CWR 12 us before each; G = 0 one raise, G = 1 none; a
   SLEEP-low pulse in a dwell wakes at once; CAL_ERR at code 31, then ALARM with the switch on. The FSM
   clock now runs about 14 cycles in 100 in standby instead of 2 or 3.
+- **With mismatch the static sweeps cost five times as much, and retain left CI again.** CI's first run
+  of the bench with the rows' samples (commit c26814d, the five first runs at once on 8 cores) spent
+  13.4 CPU-minutes on the first static run alone at ss (seed 1: 980 time points, against 380 with no
+  mismatch; each of the 512 states flips at its own rail, and the step control resolves every flip),
+  and the other four had not finished theirs after 13.5 CPU-minutes; with the transient (13 to 15
+  CPU-minutes) a run would take over 30, and the twelve runs of the rows about 400 CPU-minutes against
+  CI's 200 for everything. The runs were stopped and retain moved to `benches/retain.toml`, outside CI.
+  Tried since: the pseudo-transient with the truncation-error control switched off (trtol 1000), so
+  that only Newton's convergence shortens a step; its one run (tt, seed 1) was killed by the kernel for
+  memory before its end, so it has no figure, and it is not in the bench. The same runs showed the
+  pseudo-transient short of its static solution at 0 C, where the cells' currents are femtoamperes
+  (ss with no mismatch: worst DRV 107.6 mV, its re-sweep 117.2 mV).
 - **The standby bench gives no valid figure yet (open).** Its runs at tt (benches/standby.toml, no
   mismatch, c = 3, CODE0 14; the regulator, the canary bank, 16 bitcells with the array's measured
   leakage as the rest of the load, the logic co-simulated): at the canary tolerances (reltol 1e-4,

@@ -9,14 +9,14 @@ it is listed in `signoff/pending`). Figures name their run; all are schematic un
 
 | ID | finding | closed by | state |
 |---|---|---|---|
-| R1 | calibration cannot pull the rail down | `retain` at every corner: rail at VTGT before each canary write (plot in the README), retention and rail_margin rows | open: the bleed and the settle count are built (ctrl `S_BLEED`, `S_SETTLE`; pass stage's strong sink and comparator); the per-corner runs decide |
+| R1 | calibration cannot pull the rail down | `retain` at every corner: rail at VTGT before each canary write (plot in the README), retention and rail_margin rows | open: retain prints settle_err_mv, the largest |VDDR - VTGT| at a calibration canary write: 1.0 and 1.7 mV at tt, 4.7 mV at ss (runs r7base, n_tt1, n_ss of the README, no mismatch; outside CI); the code step at ss takes 2.15 us (crossings record) |
 | R2 | regulator stability against speed | phase_margin row (10 nA first, 100 nA, 1 uA); startup row | closed: both rows met at every corner in CI (phase margin 96.9 to 102.5 deg, lower of BOOST off and on, the array and canaries as load; start-up 1.41 to 3.54 us; schematic) |
-| R3 | entry undershoot | `retain` prints entry_undershoot_mv at every corner; the project's row entry_undershoot (at most 10 mV) | open: the regulator's entry bench shows 4.3 to 5.7 mV at the five corners (schematic, no mismatch); retain, which holds the row, runs outside CI |
+| R3 | entry undershoot | `retain` prints entry_undershoot_mv at every corner; the project's row entry_undershoot (at most 10 mV) | open: retain prints entry_undershoot_mv: 5.6 and 5.3 mV at tt, 4.2 mV at ss (runs of the README, no mismatch, outside CI); the entry bench 4.3 to 5.8 mV over the crossings; the mismatch samples of the project's row are not run |
 | R4 | canary too slow for a 10 us dwell | `tile` bench at ss 0 C and ff 70 C (dwell rail against static rail); model_agreement | not built: the tile bench and the model |
 | R5 | detector kickback flips the canary | tile with its detector strobing 20 times at the hold rail; standby over 5 strobes with no code raise | open: the canary block's own bench `canary_kick`; the 5-strobe standby run is not built |
-| R6 | stale canary after calibration | `logic` bench case; `retain` prints hold_code after entry equal to stop + G | open: ctrl rewrites at the hold and after entry (`S_WRITE` with `hold_ph_q`, and on entry); the logic bench is not built |
+| R6 | stale canary after calibration | `logic` bench case; `retain` prints hold_code after entry equal to stop + G | open: retain prints the held code after entry: stop + G at tt (12, 13; 11, 12) and ss (18, 19) (runs of the README); in standby the canaries are rewritten before every strobe (L2), which is the rewrite at the hold; the logic bench is not built |
 | R7 | unsafe or endless error exits | `logic` bench cases; one whole-circuit run with a detector held failed, outside CI | not built: the logic bench; the RTL has the exits (CAL_ERR, uncalibrated standby at code 31, ALARM) |
-| R8 | simulation time | CPU-minutes of one `retain` run at tt and CI wall time in the README | open: the figures are in the README; a retain run takes 20 to 30 CPU minutes (the transient alone about 13, against a budget of 4), so retain runs outside CI |
+| R8 | simulation time | CPU-minutes of one `retain` run at tt and CI wall time in the README | open: the README gives each bench's CPU-minutes and CI's wall time; one retain run costs about 16 CPU-minutes with no mismatch and over 30 with it, against 4, so retain runs outside CI (L5) |
 | R9 | model against transistors | model_agreement row | not built: the model |
 | R10 | one canary, one stored value, corners, seeds | rail_margin at 5 corners x 2 seeds; spread table in the datasheet | open |
 
@@ -41,11 +41,11 @@ that closes it and its state after this round. Figures name their run; all are s
 | ID | finding | closed by | state |
 |---|---|---|---|
 | L1 | the canaries measure the header's PMOS threshold, not the array's DRV | a table at 5 corners x 2 seeds of each category's dwell failure rail against the worst DRV of the same instance; rail_margin met at every corner in CI | open: the table is built (`docs/canary.md`, bench `spread`, 10 runs): no category and guard fits at all ten; four sink designs tried and recorded (design notes, canary items 13 to 16); rail_margin and retention stay in `signoff/pending` |
-| L2 | standby tests the canary differently from calibration | a standby bench over five strobes at every corner: no raise at the chosen c and G, one raise then none at G = 0 | see the standby bench's state in `docs/canary.md` and `signoff/pending` |
-| L3 | the tap-mux output leaves its range at standby entry | the failing cases enter cleanly; the entry bench with the SW_N and BLEED edges skewed 1 ns both ways | closed: MIM filters on VTGT and VSTOP, no .nodeset and no operating point in the whole circuit, VTGT checked in every retain run (0.19 to 0.83 V after reset); the entry bench at tt with BLEED 1 ns after and before SW_N: undershoot 5.17 and 5.26 mV; the retain runs of this commit enter cleanly (README) |
-| L4 | the DC part of retain can hang | every retain run ends within its minutes | closed: no co-simulated logic in the static sweeps (the logic's outputs held by bench sources); CI's retain runs end (README) |
-| L5 | retain costs too much for CI | CPU-minutes of each bench and CI's wall time in the README; CI green | open: retain is one Tcl command bench of two ngspice processes (static sweeps, then one transient), in CI at every corner; one run costs more than the 8 CPU-minutes asked (README, design notes: three attempts) |
-| L6 | the power row has no figure | standby_power met in CI at tt; standby_current_fast printed at ff | see the README's results table and `signoff/pending` |
-| L7 | the worst DRV is one number from a fragile sweep | the worst cell's DRV re-swept with the rest held; the two figures within 6 mV | built: retain prints drv_worst_mv and drv_check_mv and the worst cell (row, column, stored value); CI's figures in the README |
-| L8 | co-simulation errors go unread | logs free of co-simulation errors; a broken log fails the bench (own test) | built: every process's log is read and any error, "time reversal" or "behind vtime" line fails the run; the own tests `log-2` and `log-3` of `tests/retain.test` show it; whether CI's runs are free of them is in the README |
+| L2 | standby tests the canary differently from calibration | a standby bench over five strobes at every corner: no raise at the chosen c and G, one raise then none at G = 0 | open: the logic is built (every standby strobe repeats calibration's rewrite, dwell and strobe; checked in Icarus with a behavioural canary); the standby bench runs but has no valid figure (lost logic events at the canary tolerances; design notes) |
+| L3 | the tap-mux output leaves its range at standby entry | the failing cases enter cleanly; the entry bench with the SW_N and BLEED edges skewed 1 ns both ways | closed for what was run: MIM filters on VTGT and VSTOP, no .nodeset and no operating point in the whole circuit, VTGT checked in every retain run (0.19 to 0.83 V after reset); the entry bench at tt with BLEED 1 ns after and before SW_N: undershoot 5.17 and 5.26 mV; the retain runs of the README (no mismatch, every corner, both patterns at tt) enter cleanly; the first session's failing cases with mismatch (ss seed 1) were not re-run, as retain's mismatch runs are outside CI |
+| L4 | the DC part of retain can hang | every retain run ends within its minutes | built: no co-simulated logic in the static sweeps (the logic's outputs held by bench sources), which are now a pseudo-transient; the runs of the README ended; with mismatch the static sweeps took 13 CPU-minutes and more (design notes), and retain is outside CI, so CI does not show it: open |
+| L5 | retain costs too much for CI | CPU-minutes of each bench and CI's wall time in the README; CI green | open: retain is one Tcl command bench of two ngspice processes (static sweeps, then one transient), but one run costs about 16 CPU-minutes with no mismatch and over 30 with it (README, design notes: the attempts), so it runs outside CI (`benches/retain.toml`) |
+| L6 | the power row has no figure | standby_power met in CI at tt; standby_current_fast printed at ff | open: the command bench (`benches/power.tcl`, the analog domain with the co-simulated logic, and the synthesised logic alone) and its tests are built; it is not in CI yet (its first run at tt did not finish in 20 CPU-minutes) |
+| L7 | the worst DRV is one number from a fragile sweep | the worst cell's DRV re-swept with the rest held; the two figures within 6 mV | built: retain prints drv_worst_mv and drv_check_mv and the worst cell (row, column, stored value); the runs of the README (no mismatch) agree within 1.4 mV; with mismatch not shown (retain outside CI): open |
+| L8 | co-simulation errors go unread | logs free of co-simulation errors; a broken log fails the bench (own test) | built: every process's log is read and any error, "time reversal" or "behind vtime" line fails the run (own tests `log-2`, `log-3` of `tests/retain.test`); the retain runs of the README passed that check; the standby bench met lost logic events with a clean log (design notes): open |
 | L9 | the whole circuit decides the canaries with tolerances the canary bench rejected | once per corner, the stop code at default against the canary bench's tolerances | open: the canary bench at defaults moved a category's dwell rail by up to two codes (tt, seed 1; `docs/canary.md`); the whole circuit still runs at the defaults, for its cost |
