@@ -7,7 +7,6 @@ PDK_ROOT     ?= /opt/pdk
 KIT_HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEMRC     := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LIB_TT       := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-PYTHON       ?= python3
 CELLS        := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETS    := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 RTL          := rtl/ctrl.sv rtl/memctl.sv rtl/gladrv_logic.sv
@@ -48,11 +47,11 @@ build/rtl/gladrv_logic.vvp: $(RTL)
 # ---- logic as kit cells at transistor level, for the power bench ----
 synth: build/synth/gladrv_logic.spice
 
-build/synth/gladrv_logic.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py
+build/synth/gladrv_logic.spice: $(RTL) flow/synth.tcl flow/netlist_spice.tcl
 	@mkdir -p build/synth
 	LIB=$(LIB_TT) TMPDIR=/tmp yosys -c flow/synth.tcl >build/synth/yosys.log 2>&1 \
 	  || { tail -30 build/synth/yosys.log; exit 1; }
-	$(PYTHON) flow/netlist_spice.py build/synth/gladrv_logic.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
+	tclsh flow/netlist_spice.tcl build/synth/gladrv_logic.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
 
 # ---- the main job: the whole circuit at typical, outside CI (benches/retain.toml: its mismatch runs
 # exceed CI's budget); once, with no mismatch, printing all it measures ----

@@ -23,32 +23,28 @@ set root [pwd]
 set dir $env(SIGNOFF_DIR)
 set deftol [expr {[lindex $argv 0] eq "deftol" ? 1 : 0}]
 
+source [file join $root benches canary_spread_meas.tcl]
+
 proc fail {msg} {
     puts stderr "canary_spread: $msg"
     exit 1
 }
 
-# the run deck of a plain bench deck: its title, the run's models and cells, its body
+# the run deck of a plain bench deck (spread::compose): its title, the run's models and cells, its body
 proc compose {deck out extra} {
     global root env
     set f [open [file join $root $deck]]
-    set lines [split [read $f] "\n"]
+    set text [read $f]
     close $f
-    set body [lrange $lines 1 end]
-    set end [lsearch -regexp $body {^\.end\s*$}]
-    if {$end < 0} { fail "$deck has no .end" }
+    if {[catch {spread::compose $text [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] $extra} deck_text]} {
+        fail "$deck: $deck_text"
+    }
     set o [open $out w]
-    puts $o [lindex $lines 0]
-    puts $o ".include $env(SIGNOFF_HEADER)"
-    puts $o ".include $env(SIGNOFF_NETLIST)"
-    foreach line $extra { puts $o $line }
-    puts $o [join [lrange $body 0 [expr {$end - 1}]] "\n"]
-    foreach line $extra { puts $o $line }
-    puts $o ".end"
+    puts $o $deck_text
     close $o
 }
 
-# run one deck in its own process; its figures ("name = number" lines) as a dict
+# run one deck in its own process; its figures ("name = number" lines) as a dict (spread::figures)
 proc run {name deck extra} {
     global dir
     set sp [file join $dir $name.sp]
@@ -60,24 +56,12 @@ proc run {name deck extra} {
     set f [open $log]
     set text [read $f]
     close $f
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error\b|^error:|fatal|simulation interrupted|timestep too small} $line]} {
-            fail "$name: $line (see $log)"
-        }
-    }
-    set figs [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> k v]} {
-            dict set figs $k $v
-        }
-    }
+    if {[catch {spread::figures $text} figs]} { fail "$name: $figs (see $log)" }
     return $figs
 }
 
 proc need {figs names what} {
-    foreach n $names {
-        if {![dict exists $figs $n]} { fail "$what printed no $n" }
-    }
+    if {[catch {spread::need $figs $names $what} msg]} { fail $msg }
 }
 
 # ngspice's settings for the kit, as the sign-off tool's own runs have them (the kit's models need
@@ -99,18 +83,17 @@ need $drv {drv_mean_mv drv_sigma_mv drv_max_mv nodeset_ok} drv_cell
 set dwell [run dwell benches/canary_dwell.sp {}]
 need $dwell {dwell0_mv dwell1_mv dwell2_mv dwell3_mv} canary_dwell
 
-set mean [dict get $drv drv_mean_mv]
-set sigma [dict get $drv drv_sigma_mv]
-if {$sigma <= 0 || $mean <= 0} { fail "DRV statistics out of range: mean $mean, sigma $sigma" }
-set drv256 [expr {$mean + 2.9 * $sigma}]
+set dwells {}
+foreach c {0 1 2 3} { lappend dwells [dict get $dwell dwell${c}_mv] }
+if {[catch {spread::spreads [dict get $drv drv_mean_mv] [dict get $drv drv_sigma_mv] $dwells} sp]} { fail $sp }
+lassign $sp drv256 spreads
 
 foreach k {drv_mean_mv drv_sigma_mv drv_max_mv} {
     puts [format "%s = %.1f" $k [dict get $drv $k]]
 }
 puts [format "drv256_mv = %.1f" $drv256]
-foreach c {0 1 2 3} {
-    set r [dict get $dwell dwell${c}_mv]
+foreach c {0 1 2 3} r $dwells s $spreads {
     puts [format "dwell%d_mv = %.0f" $c $r]
-    puts [format "spread%d_mv = %.1f" $c [expr {$r - $drv256}]]
+    puts [format "spread%d_mv = %.1f" $c $s]
 }
 exit 0

@@ -30,6 +30,10 @@ set cat 3
 set guard 1
 # the detector's threshold on q - qb, for the static canary sweep (docs/canary.md)
 set can_thr 0.05
+# a stored state is lost where its margin (set high node minus low node) falls under 5 mV: with mismatch
+# the cell flips and the margin goes to minus the rail within a step; a cell with no mismatch collapses
+# to its symmetric point, where the margin settles at zero and may never cross it
+set loss_thr 0.005
 
 proc fail {msg} {
     puts "retain: $msg"
@@ -43,7 +47,7 @@ proc cellnode {k n} { return "xarr.xc[expr {$k % 16}].xb[expr {$k / 16}].$n" }
 proc pass_window {state} { return [expr {$state eq "a" ? {2 72} : {76 146}}] }
 
 # The rail at which cell k lost its state in pass a or b of table t, or "" if it kept it: the margin
-# (the set state's high node minus its low node) falls through zero; the DRV is the rail of the last
+# (the set state's high node minus its low node) falls under loss_thr; the DRV is the rail of the last
 # point before that crossing, where the state still held (it errs high by at most one step, never low).
 proc cell_drv {t k pattern state} {
     set bit [expr {(($k % 16) + ($k / 16) + $pattern + ($state eq "b")) % 2}]
@@ -54,7 +58,7 @@ proc cell_drv {t k pattern state} {
     foreach a $q b $qb { lappend m [expr {$bit ? $a - $b : $b - $a}] }
     lassign [pass_window $state] ta tb
     if {[retain::value_at $tm $m $ta] <= 0} { error "cell $k off its set state $state at the pass's start" }
-    set c [retain::crossings $tm $m 0.0 fall $ta $tb]
+    set c [retain::crossings $tm $m $::loss_thr fall $ta $tb]
     if {[llength $c] == 0} { return "" }
     set i [retain::index_at $tm [lindex $c 0]]
     return [lindex [retain::col $t v(vforce_n)] [expr {$i - 1}]]
@@ -207,11 +211,20 @@ puts $f "* VDD ramps up in the first 0.5 us, so the bias starts as it does at po
 puts $f "* by the ramp; an operating point at full supply can settle on its zero-current state)"
 puts $f "vvdd vdd 0 pwl(0 0 0.5u $vdd)"
 puts $f "vvref vref_s 0 $vref\nrvref vref_s vref 1k"
-puts $f "* the rail forced by the bench: vtop, then falling at rate (both set by the control block)"
-puts $f "vtop vtop_n 0 dc 0.66\nvrate vrate_n 0 dc 0.008"
-puts $f {bforce vforce_n 0 v = time < 2 ? v(vtop_n) : time < 72 ? v(vtop_n) - v(vrate_n)*(time - 2) :
-+ time < 74 ? v(vtop_n) : time < 146 ? v(vtop_n) - v(vrate_n)*(time - 76) : 1.8
-rforce vforce_n vddr 0.1}
+puts $f "* the rail forced by the bench: vtop, then falling at rate (both set by the control block) for as"
+puts $f "* long as the pass's clock runs (ta, tb: one volt a second: 1 pA into 1 pF); a pass's clock stops at"
+puts $f "* its first loss (below), so the rail stays there and no further cell flips: each flip costs the"
+puts $f "* solver its own run of short steps, and only the first loss of each state is a figure"
+puts $f "vtop vtop_n 0 dc 0.66\nvrate vrate_n 0 dc 0.008\nvfen fen 0 dc 1"
+puts $f {bforce vforce_n 0 v = time < 2 ? v(vtop_n) : time < 72 ? v(vtop_n) - v(vrate_n)*v(ta) :
++ time < 74 ? v(vtop_n) : time < 146 ? v(vtop_n) - v(vrate_n)*v(tb) : 1.8
+rforce vforce_n vddr 0.1
+bta 0 ta i = (time > 2 && time < 72 && !(v(fen) > 0.5 && v(stopa) > 0.5)) ? 1p : 0
+cta ta 0 1p
+rta ta 0 1e20
+btb 0 tb i = (time > 76 && time < 146 && !(v(fen) > 0.5 && v(stopb) > 0.5)) ? 1p : 0
+ctb tb 0 1p
+rtb tb 0 1e20}
 puts $f "* the logic's outputs at their standby levels (all 0: switch off, precharge on, word lines and canary write low)"
 foreach o [logic_outputs $root] { puts $f "vh_$o $o 0 0" }
 puts $f "* host pins held low through 1 kOhm"
@@ -238,6 +251,39 @@ for {set k 0} {$k < 256} {incr k} {
     }
 }
 for {set i 0} {$i < 4} {incr i} { puts $f "sc$i xcan.qb$i 0 hc 0 sw_set" }
+puts $f "* The first loss of each pass: every cell's margin in state a (its set high node minus its low node),"
+puts $f "* the least of them (state a) and the greatest (state b, whose margins are their negatives), each"
+puts $f "* through a tree of two-input min and max sources. Pass a stops once a cell has lost state a and"
+puts $f "* category $cat's canary has failed (its static rail is a figure too, and may sit under the DRV);"
+puts $f "* pass b once a cell has lost state b. Run 2 (the check) turns the stops off (fen)."
+set leaves {}
+for {set k 0} {$k < 256} {incr k} {
+    set bita [expr {(($k % 16) + ($k / 16) + $pattern) % 2}]
+    set hi [expr {$bita ? "q" : "qb"}]
+    set lo [expr {$bita ? "qb" : "q"}]
+    puts $f "bm$k m$k 0 v = v([cellnode $k $hi]) - v([cellnode $k $lo])"
+    lappend leaves m$k
+}
+proc reduce_tree {f fn leaves tag} {
+    set level 0
+    while {[llength $leaves] > 1} {
+        set next {}
+        set i 0
+        foreach {a b} $leaves {
+            set n ${tag}_${level}_$i
+            if {$b eq ""} { set n $a } else { puts $f "b$n $n 0 v = $fn\(v($a), v($b))" }
+            lappend next $n
+            incr i
+        }
+        set leaves $next
+        incr level
+    }
+    return [lindex $leaves 0]
+}
+set mina [reduce_tree $f min $leaves mna]
+set maxa [reduce_tree $f max $leaves mxa]
+puts $f "bstopa stopa 0 v = (v($mina) < $loss_thr && v(xcan.q$cat) - v(xcan.qb$cat) < $can_thr) ? 1 : 0"
+puts $f "bstopb stopb 0 v = v($maxa) > -$loss_thr ? 1 : 0"
 set vecs "v(vforce_n) xarr:vddr#branch"
 for {set k 0} {$k < 256} {incr k} { append vecs " v([cellnode $k q]) v([cellnode $k qb])" }
 for {set i 0} {$i < 4} {incr i} { append vecs " v(xcan.q$i) v(xcan.qb$i)" }
@@ -252,7 +298,7 @@ puts $f "* the worst cell and its check sweep's range, from dc1.txt"
 puts $f "shell tclsh [file join $root benches retain.tcl] worst"
 puts $f "load worst.raw"
 puts $f "let wsel = selk\nlet wtop = vtop\nlet wrate = rate"
-puts $f "alter vsel dc = \$&wsel\nalter vtop dc = \$&wtop\nalter vrate dc = \$&wrate\nalter vharr dc = 1"
+puts $f "alter vsel dc = \$&wsel\nalter vtop dc = \$&wtop\nalter vrate dc = \$&wrate\nalter vharr dc = 1\nalter vfen dc = 0"
 puts $f "tran 0.1 152 0 2"
 puts $f "wrdata dc2.txt $vecs"
 puts $f "quit 0\n.endc\n.end"

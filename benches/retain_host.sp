@@ -53,15 +53,17 @@ rg1 g1_s guard1 1k
 rg0 g0_s guard0 1k
 
 * ---- reset, CAL, always-on clock ----
-* CLK_AO: 1 MHz with 100 ns edges (an always-on oscillator's), crossing half swing at 0.5 us + k us;
-* a 1 ns edge cost the solver twice the time points after each edge for nothing the logic needs
+* CLK_AO: 1 MHz with about 100 ns edges (10 to 90 %, an always-on oscillator's), crossing half swing
+* rising at 0.5 us + k us, from a source with no corners: a pulse source's four corners a period are
+* breakpoints, and each restarted the solver's step (878 time points for the first 24 us of a run at tt
+* against 521 with this source, 25 % less CPU; design notes). A 1 ns edge cost twice the points again.
 * RST_N: a power-on reset pulse: high once the supply is up, low from 0.6 us (the falling edge resets
 * both domains; a level held low from time zero is no event to the logic's asynchronous resets), high at 2.3 us
 vrst rst_s 0 pwl(0 0 0.3u 0 0.305u {vdd} 0.6u {vdd} 0.605u 0 2.3u 0 2.305u {vdd})
 rrst rst_s rst_n 1k
 vcal cal_s 0 pwl(0 0 {tcal} 0 {tcal+1n} {vdd} {tcal+2u} {vdd} {tcal+2u+1n} 0)
 rcal cal_s cal 1k
-vclkao clkao_s 0 pulse(0 {vdd} 0.45u 100n 100n 0.4u 1u)
+bclkao clkao_s 0 v = time < 0.25u ? 0 : {vdd}/2*(1 + tanh(3.5*sin(6.283185307e6*(time - 0.5u))))
 rclkao clkao_s clk_ao 1k
 
 * ---- host clock: 32 cycles for the write, 41 from SLEEP low for the wake reads and read-back; 5 ns

@@ -27,6 +27,7 @@
 # TILE_SCHEMATIC, if set, names another schematic netlist of the tile (a private run's own netlist).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches tile_meas.tcl]
 
 proc fail {msg} {
     puts "tile: $msg"
@@ -155,52 +156,26 @@ proc write_deck {name codes_s codes_e} {
     close $f
 }
 
-# run one ngspice process; its log read in full: any error, a missing end marker or a failed
-# measure fails the bench. Returns {cpu_seconds {name value ...}}.
+# run one ngspice process; its log read in full (tile::read_log): any error, a missing end marker or
+# a failed measure fails the bench. Returns {cpu_seconds {name value ...}}.
 proc run_deck {name} {
     set t0 [clock milliseconds]
     set rc [catch {exec ngspice -b $name.sp > $name.log 2>@1} msg]
-    if {![file readable $name.log]} { fail "$name.sp: no log" }
+    if {[catch {tile::read_log $name.log} vals]} { fail "$name.sp: $vals; see $name.log" }
+    if {$rc} { fail "$name.sp: ngspice exited with an error ($msg); see $name.log" }
     set f [open $name.log r]
     set text [read $f]
     close $f
-    set bad {}
-    set seen 0
-    set vals [dict create]
-    foreach line [split $text \n] {
-        set l [string trim $line]
-        if {$l eq "tile_deck_end"} { set seen 1; continue }
-        if {[regexp -nocase {error|failed|aborted|timestep too small|fatal|singular matrix} $l]} {
-            lappend bad $l
-        }
-        if {[regexp {^(dq|vr)_([se])_([0-9]+)\s*=\s*(\S+)} $l -> kind tag k v]} {
-            dict set vals ${kind}_${tag}_$k $v
-        }
-    }
-    if {$rc} { lappend bad "ngspice exited with an error ($msg)" }
-    if {!$seen} { lappend bad "the run did not reach its end" }
-    if {[llength $bad]} { fail "$name.sp: [lindex $bad 0]; see $name.log" }
     set cpu [expr {([clock milliseconds] - $t0) / 1000.0}]
     if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $text -> s]} { set cpu $s }
     return [list $cpu $vals]
 }
 
-# first failing code of tag in vals over n codes: its index, or -1 when none fails; every measure
-# must be there
+# first failing code of tag in vals over n codes (tile::first_fail), or the bench fails
 proc first_fail {vals tag n} {
     global thr
-    for {set k 0} {$k < $n} {incr k} {
-        if {![dict exists $vals dq_${tag}_$k] || ![dict exists $vals vr_${tag}_$k]} {
-            fail "measure dq_${tag}_$k or vr_${tag}_$k missing"
-        }
-        if {![string is double -strict [dict get $vals dq_${tag}_$k]]} {
-            fail "measure dq_${tag}_$k is not a number"
-        }
-    }
-    for {set k 0} {$k < $n} {incr k} {
-        if {[dict get $vals dq_${tag}_$k] < $thr} { return $k }
-    }
-    return -1
+    if {[catch {tile::first_fail $vals $tag $n $thr} k]} { fail $k }
+    return $k
 }
 
 # ---- process 1: the 20 mV staircase ----
@@ -234,15 +209,11 @@ set rail [dict create]
 foreach tag {s e} {
     set n [expr {$n_lead + 1 + $n_fine}]
     set k [first_fail $vals2 $tag $n]
-    if {$k >= 0 && $k <= $n_lead} {
-        fail "tile $tag failed at or above its last passing code when re-run (unsettled)"
+    # no fine step failed: the coarse failing code is the failure rail
+    if {[catch {tile::rail [dict get $fine $tag] $k $n_lead [lindex $codes [dict get $kf $tag]]} r]} {
+        fail "tile $tag $r"
     }
-    if {$k < 0} {
-        # no fine step failed: the coarse failing code is the failure rail
-        dict set rail $tag [lindex $codes [dict get $kf $tag]]
-    } else {
-        dict set rail $tag [lindex [dict get $fine $tag] $k]
-    }
+    dict set rail $tag $r
 }
 
 set rs [expr {1000.0 * [dict get $rail s]}]

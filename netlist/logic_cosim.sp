@@ -5,7 +5,12 @@
 * Thresholds and drive follow the corner's vdd. In a DC analysis the logic is not evaluated and the
 * dac_bridges hold all zeros: every output's inactive level, the standby hold.
 
-.model gl_adc adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
+* one threshold at half the supply, no UNKNOWN band: with a band (0.45 to 0.55 VDD) a time point that
+* the solver kept inside it on a clock edge made the clock 0 -> X -> 1, two rising edges to Verilog,
+* and the kit clock gate passed the X: ctrl was clocked twice at a wake and memctl's READY count
+* restarted (READY 2.1 us after SLEEP low against 1.5 us; design notes). The buffers' outputs cross
+* the threshold in well under a nanosecond, so a single threshold reads them as the logic would.
+.model gl_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model gl_dac dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 
 aib [

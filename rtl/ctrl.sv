@@ -66,10 +66,19 @@ module ctrl #(
     S_ACTIVE, S_BLEED, S_SETTLE, S_WRITE, S_DWELL, S_STROBE, S_EVAL, S_TRACK, S_ALARM
   } state_e;
 
+  // ---- reset: RST_N reaches every register through rst_ni, a wire written as always_comb ----
+  // SystemVerilog runs an always_comb once at time zero, after every always_ff has started, so a reset
+  // held low from time zero reaches the asynchronous resets as an edge. Read straight from the port, a
+  // level that is low from the start with no edge (an Icarus bench that declares RST_N low) reached no
+  // register: they stayed unknown until the first CLK_AO edge (the reset test, benches/logic_reset.sv).
+  // In gates rst_ni is the same net as rst_n.
+  logic rst_ni;
+  always_comb rst_ni = rst_n;
+
   // ---- inputs from other domains: two-flop synchronisers on the free-running clock ----
   logic sleep_s1, sleep_s, cal_s1, cal_s, cal_s_d, abv_s1, abv_s;
-  always_ff @(posedge clk_ao or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk_ao or negedge rst_ni) begin
+    if (!rst_ni) begin
       sleep_s1 <= 1'b0; sleep_s <= 1'b0;
       cal_s1   <= 1'b0; cal_s   <= 1'b0; cal_s_d <= 1'b0;
       abv_s1   <= 1'b0; abv_s   <= 1'b0;
@@ -106,8 +115,8 @@ module ctrl #(
   assign wake_set = stby_q & ~sleep;
   assign wake     = wake_set | wake_q;
   assign wake_ack = (state_q == S_ACTIVE);
-  always_ff @(posedge clk_ao or negedge rst_n or posedge wake_set) begin
-    if (!rst_n)        wake_q <= 1'b0;
+  always_ff @(posedge clk_ao or negedge rst_ni or posedge wake_set) begin
+    if (!rst_ni)       wake_q <= 1'b0;
     else if (wake_set) wake_q <= 1'b1;
     else if (wake_ack) wake_q <= 1'b0;
   end
@@ -120,14 +129,18 @@ module ctrl #(
   logic       presc_hit, presc_run;
   assign presc_run = stby_q & (state_q != S_ALARM);
   assign presc_hit = presc_run & (presc_q == 7'(StrobePeriod - 1));
-  always_ff @(posedge clk_ao or negedge rst_n) begin
-    if (!rst_n)                       presc_q <= '0;
+  always_ff @(posedge clk_ao or negedge rst_ni) begin
+    if (!rst_ni)                      presc_q <= '0;
     else if (!presc_run || presc_hit) presc_q <= '0;
     else                              presc_q <= presc_q + 7'd1;
   end
 
+  // The FSM clock runs while a CAL seen in standby is pending (pend_cal_q): CAL's edge alone opens the
+  // gate for one cycle, which only sets pend_cal_q; without it in the enable, the return to active
+  // (and CAL_DONE's clearing) waited for the next prescaler hit, up to 100 us (the logic bench's case
+  // cal_in_standby).
   logic gate_en, gclk;
-  assign gate_en = (state_q != S_TRACK) | presc_hit | wake | ~sleep_s | cal_rise;
+  assign gate_en = (state_q != S_TRACK) | presc_hit | wake | ~sleep_s | cal_rise | pend_cal_q;
   sky130_fd_sc_hd__dlclkp_1 u_icg (.GCLK(gclk), .GATE(gate_en), .CLK(clk_ao));
 
   // ---- helpers ----
@@ -137,8 +150,8 @@ module ctrl #(
   assign hold_dn = {1'b0, code_q} + {4'b0, guard};           // stop + G
   assign hold_up = {1'b0, code_q} - 6'd1 + {4'b0, guard};    // highest failing code + G
 
-  always_ff @(posedge gclk or negedge rst_n) begin
-    if (!rst_n) fail_q <= 1'b0;
+  always_ff @(posedge gclk or negedge rst_ni) begin
+    if (!rst_ni) fail_q <= 1'b0;
     else if (state_q == S_STROBE) fail_q <= fail[cat];
   end
 
@@ -321,8 +334,8 @@ module ctrl #(
     end
   end
 
-  always_ff @(posedge gclk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge gclk or negedge rst_ni) begin
+    if (!rst_ni) begin
       stby_q     <= 1'b0;
       state_q    <= S_ACTIVE;
       mode_cal_q <= 1'b0;

@@ -32,20 +32,29 @@ module memctl #(
   output logic        ready
 );
 
+  // ---- reset: RST_N reaches every register through rst_ni, a wire written as always_comb ----
+  // SystemVerilog runs an always_comb once at time zero, after every always_ff has started, so a reset
+  // held low from time zero reaches the asynchronous resets as an edge. Read straight from the port, a
+  // level that is low from the start with no edge (an Icarus bench that declares RST_N low) reached no
+  // register: they stayed unknown until the first CLK edge, and for good where CLK only ran after the
+  // reset (the reset test, benches/logic_reset.sv). In gates rst_ni is the same net as rst_n.
+  logic rst_ni;
+  always_comb rst_ni = rst_n;
+
   // ---- busy from the always-on domain: set at once, released through two flops ----
   // CLK may be stopped in standby, so busy sets the synchroniser asynchronously: READY falls and
   // access stops at once, and the wake count restarts from zero at the first CLK edges after wake.
   logic busy_s1, busy_s;
-  always_ff @(posedge clk or negedge rst_n or posedge busy) begin
-    if (!rst_n)    begin busy_s1 <= 1'b1; busy_s <= 1'b1; end
+  always_ff @(posedge clk or negedge rst_ni or posedge busy) begin
+    if (!rst_ni)   begin busy_s1 <= 1'b1; busy_s <= 1'b1; end
     else if (busy) begin busy_s1 <= 1'b1; busy_s <= 1'b1; end
     else           begin busy_s1 <= 1'b0; busy_s <= busy_s1; end
   end
 
   logic [3:0] wake_cnt_q;
   logic       ready_q;
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
       wake_cnt_q <= '0;
       ready_q    <= 1'b0;
     end else if (busy_s) begin
@@ -70,8 +79,8 @@ module memctl #(
   assign act  = tp_q ^ tn_q;
   assign rdph = sn_q ^ sp_q;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
       tp_q  <= 1'b0;
       sp_q  <= 1'b0;
       we_q  <= 1'b0;
@@ -90,8 +99,8 @@ module memctl #(
     end
   end
 
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
       tn_q <= 1'b0;
       sn_q <= 1'b0;
     end else begin

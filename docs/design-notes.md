@@ -203,6 +203,61 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
   memory before its end, so it has no figure, and it is not in the bench. The same runs showed the
   pseudo-transient short of its static solution at 0 C, where the cells' currents are femtoamperes
   (ss with no mismatch: worst DRV 107.6 mV, its re-sweep 117.2 mV).
+- **The static sweeps now stop at each state's first loss (this session).** Each of the 512 states
+  that flipped cost the solver its own run of short steps; only the first loss of each state is a
+  figure. The rail of each pass now follows a clock (1 pA into 1 pF) that stops once the least margin
+  of state a (a tree of two-input min sources over the 256 cells) falls through zero and category c's
+  canary has failed, or, in pass b, once the greatest state-a margin rises through zero; the rail then
+  stays where it is and no further cell flips. The worst cell's check sweep (run 2) runs with the stop
+  off. The first try charged 1 A into 1 F, and the step at its switch-on (t = 2 s) fell to 1e-13 s:
+  the truncation control reads a charge of a coulomb against a chgtol of 1e-14. Run at tt with
+  mismatch (scratch run st_mm, seed 1, a header with the kit's mismatch switch on; schematic, tile
+  extracted): static sweeps 3.5 CPU-minutes (over 13 before), worst DRV 312.0 mV (row 0, column 9,
+  value 1), its check 310.8 mV (review L7's 6 mV held), category 3's static rail 452 mV.
+- **A CLK_AO with no corners (this session).** A pulse source's four corners a period are breakpoints,
+  and ngspice restarts its step at each. A source of tanh(3.5 sin(2 pi f t)) (about 100 ns edges, 10 to
+  90 %) gave 521 time points in the first 24 us at tt with no mismatch against 878 (3,298 Newton
+  iterations against 4,292; 102 against 135 CPU-s; experiment folders scratch/exp_base2, exp_clk).
+  The whole transient with mismatch (st_mm) still took 12.9 CPU-minutes: 24 ms a Newton iteration for
+  18,135 equations, about 6 iterations a time point, and 400 to 500 points a microsecond in the 7 us
+  of read and write at 10 MHz. With the static sweeps a run costs about 16.5 CPU-minutes; the twelve
+  runs of the rows about 200 CPU-minutes, CI's whole budget: retain stays outside CI.
+- **A pass's stop that never let go: a 1 TOhm typed as 1e12 (this session).** The first runs of the
+  first-loss stop froze pass b 8 mV under its start at tt with no mismatch (run s3_tt0, first try), so
+  state b was never swept and the worst cell's check failed. The integrator of pass b carried 1e12 Ohm
+  to ground instead of 1e20 (an edit that missed the line's closing brace): with 1 pF it charged to
+  1 V with a 1 s time constant instead of ramping. A copy of the deck that wrote both clocks and stop
+  flags showed it (scratch/dbg). Fixed; the mismatch run st_mm above had the same fault, so its state-b
+  DRVs were not swept and its figures are pass a's alone.
+- **READY came 2.1 us after SLEEP low in the whole circuit against 1.5 us in the logic alone: a double
+  clock through the bridge's UNKNOWN band.** The adc_bridge read 0.45 to 0.55 VDD as UNKNOWN. At the
+  wake the host clock's breakpoints put time points inside CLK_AO's band (115.5000 to 115.5035 us in
+  run r7base), so CLK_AO went 0 -> X -> 1: two rising edges to the Verilog, and the kit clock gate
+  passed the X. The second clock cleared the wake latch while the synchronised SLEEP still read high,
+  ctrl re-entered standby for zero time and memctl's READY count restarted (21 edges instead of 15).
+  Reproduced in Icarus with a 5 ns X on CLK_AO's edges (READY at 117.000 against 116.4 us; the logic
+  bench's scratch probe). Fix: one threshold at VDD/2 (netlist/logic_cosim.sp); the kit buffers cross
+  it in well under a nanosecond. The standby bench's lost and shifted CWR and STROBE pulses may have
+  the same cause; not shown.
+- **A reset held low from time zero reached no register in Icarus.** `always_ff @(negedge rst_n)` sees
+  no edge from a level that is low from the start: memctl stayed unknown for good where CLK ran only
+  after the reset, ctrl until its first CLK_AO edge (the reset test: 49 unknown output bits). Fix: the
+  registers take their reset from rst_ni, written `always_comb rst_ni = rst_n` (one evaluation at time
+  zero gives the edge); the same hardware (the synthesised netlist is unchanged by it). The logic bench
+  also found CAL in standby waiting up to 100 us for the next prescaler hit to return to active (the
+  clock gate opened for one cycle only): the pending CAL now keeps the FSM clock on.
+- **Clock-tree buffer names with brackets lost their parasitics (flow).** The clock-tree builder names
+  its buffers after the clock's port bit (clkbuf_0_in_host[18]); those names did not survive the trip
+  to the parasitics file and back, and the flow's final timing ran with some clock wires missing (66
+  "not found" warnings). flow/run.tcl renames them before extraction and fails a run that leaves any
+  clock driver partly annotated; slack moved by under 0.05 ns.
+- **With mismatch the whole circuit at tt read 233 of 256 bits (open).** The same run (st_mm):
+  calibration from 14 stopped at 12 and held 13 (456.4 mV, 144 mV over the worst DRV), leakage ratio
+  23.6 %, but the read-back was column-wise wrong: columns 8 and 14 read 1 in every row, column 1 read
+  0 in most, column 3 read 1 in every odd row (words eba8 and 555d for aaaa and 5555), so no right
+  word of row 0 came in the 24 reads after SLEEP low. The errors follow columns, not cells: the
+  column periphery (sense amplifier, write driver, precharge) under mismatch, not retention (the rail
+  held 144 mV over the worst DRV). The entry undershoot was 90.3 mV, against 5.6 mV with no mismatch.
 - **The standby bench gives no valid figure yet (open).** Its runs at tt (benches/standby.toml, no
   mismatch, c = 3, CODE0 14; the regulator, the canary bank, 16 bitcells with the array's measured
   leakage as the rest of the load, the logic co-simulated): at the canary tolerances (reltol 1e-4,

@@ -116,11 +116,11 @@ canaries on VDDR (the estimate above stands in for them).
   code 8 to 7 at 30 us (released at 33 us), wake at 40 us; the lower panel is the rail at mV scale.
 - `regulator_startup.png`: `startup` at tt, ss and ff: VDDR from zero state with the supply ramp.
 
-The benches write their waveforms into their run folders; `docs/regulator_plots.py` draws the plots
+The benches write their waveforms into their run folders; `docs/regulator_plots.tcl` (Tcl, driving gnuplot) draws the plots
 from those files:
 
 ```
-python3 docs/regulator_plots.py docs --pm RUN/pm/tt_iload_10n --entry RUN/entry/tt \
+tclsh docs/regulator_plots.tcl docs --pm RUN/pm/tt_iload_10n --entry RUN/entry/tt \
     --startup tt=RUN/startup/tt ss=RUN/startup/ss ff=RUN/startup/ff
 ```
 
