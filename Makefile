@@ -19,7 +19,7 @@ SIGNOFF_JOBS ?= 5
 PLOT_RUN     ?= build/signoff/retain.sim.retain/spec/retain/tt
 UNIT_TESTS   := $(wildcard tests/*.test)
 
-.PHONY: all netlist rtl synth sim retain standby unit test plots clean
+.PHONY: all netlist rtl synth sim retain retain-rows standby unit test plots clean
 
 all: netlist rtl synth layout
 
@@ -61,6 +61,12 @@ sim: all
 # retain at every corner, no mismatch (outside CI, as all of retain; the rows need two samples a corner)
 retain: all
 	@set -e; for c in tt ss ff sf fs; do signoff sim benches/retain.toml retain --corner $$c --samples 0; done
+
+# retain with the rows' mismatch samples (seeds 1 and 2) at every corner, both patterns at tt: the
+# twelve runs of the retain rows, about 17 CPU-minutes each (outside CI; their figures are recorded in
+# the README with the run)
+retain-rows: all
+	@set -e; for c in tt ss ff sf fs; do signoff sim benches/retain.toml retain --corner $$c; done
 
 # the standby bench (review L2): five strobe periods at every corner, outside CI (its figures are
 # recorded in the canary datasheet)

@@ -182,6 +182,11 @@ test check-log-vtime {"XSPICE time is behind vtime" is a problem} -body {
     list [llength $p] [string match {*behind vtime*} [lindex $p 0]]
 } -result {1 1}
 
+test check-log-mismatch {a co-simulated model whose port counts do not match its netlist is a problem} -body {
+    set p [check_log [file join $cases power_mismatch.log] power_whole:end]
+    list [llength $p] [string match {*mismatched*} [lindex $p 0]]
+} -result {1 1}
+
 test check-log-cut {a log cut short (no closing marker) is a problem} -body {
     check_log [file join $cases power_cut.log] power_whole:end
 } -match glob -result {*did not reach its end*}
@@ -217,7 +222,7 @@ test config-pins {CODE0 = 13 sets bits 3, 2 and 0; CAT = 2 and GUARD = 1} -body 
     }
 } -result {vss_pin vdd_pin vdd_pin vss_pin vdd_pin vdd_pin vss_pin vss_pin vdd_pin}
 
-# ---- the logic alone: the gate-level run and the two parts ----
+# ---- the logic alone: the gate-level run, its cells and nets ----
 
 test read-vcd {the changes of each net, in seconds (timescale 1 ps)} -body {
     set c [read_vcd [file join $cases power_gates_vcd.txt]]
@@ -232,18 +237,44 @@ test read-vcd-garbled {a VCD with no timescale fails} -body {
     read_vcd [file join $cases power_clean.log]
 } -returnCodes error -match glob -result {*has no timescale}
 
-test final-value {a net's last value, and an unknown last value fails} -body {
+test value-at-time {a net's value at a time, the last change at or before it counting} -body {
     set c [read_vcd [file join $cases power_gates_vcd.txt]]
-    list [final_value $c n1] [final_value $c n2] [catch {final_value $c n3} msg] $msg
-} -result {1 0 1 {net n3 ends at 'x' in the gate-level run}}
+    list [value_at_time $c n1 1e-9] [value_at_time $c n1 1e-6] [value_at_time $c n1 1.5e-6] [value_at_time $c n2 3e-6]
+} -result {1 0 1 0}
 
-test switching {the nets that change after a time (to an unknown value too), not before it} -body {
+test value-at-time-unknown {an unknown value, a time before the first change and a net not in the run fail} -body {
     set c [read_vcd [file join $cases power_gates_vcd.txt]]
-    list [lsort [dict keys [switching $c 1.2e-6]]] [lsort [dict keys [switching $c 2.1e-6]]]
-} -result {{clk n1 n3} {clk n3}}
+    list [catch {value_at_time $c n3 2.7e-6} m1] $m1 [catch {value_at_time $c n1 0.5e-9} m2] $m2 \
+        [catch {value_at_time $c n9 1e-6} m3] $m3
+} -result {1 {net n3 is 'x' at 2.7e-06 s in the gate-level run} 1 {net n1 is 'x' at 5e-10 s in the gate-level run} 1 {net n9 is not in the gate-level run}}
+
+test switching-in {the nets that change inside an open interval (to an unknown value too), not at its ends} -body {
+    set c [read_vcd [file join $cases power_gates_vcd.txt]]
+    list [lsort [dict keys [switching_in $c 1.2e-6 3e-6]]] [lsort [dict keys [switching_in $c 0.5e-6 1.5e-6]]] \
+        [lsort [dict keys [switching_in $c 2.7e-6 5e-6]]]
+} -result {{clk n1 n3} clk {}}
 
 proc tiny {} {
     list [logic_netlist [slurp [file join $::cases power_logic_net.spice]]] [kit_pins [slurp [file join $::cases power_pins.spice]]]
+}
+
+# the four-cell netlist with a clock gate: x0 the gate (gclk), x1 on in_clk, x2 on gclk, x3 the enable
+proc seq {} {
+    set net [logic_netlist [slurp [file join $::cases power_logic_seq.spice]]]
+    set pins [kit_pins [slurp [file join $::cases power_pins.spice]]]
+    list $net $pins [logic_map [slurp [file join $::cases power_logic_inst_seq.sp]] [dict get $net ports]]
+}
+
+# a gate-level run of the four cells, times in us: the clock each half microsecond (rising at k + 0.5)
+# through 40 us; the gated clock in three bursts (0.5 to 3, 10.5 to 12, 30.5 to 31); n1 at 9.5 and 11.5
+# and again a period of 20 us later, at 29.5; the enable, the data and the reset constant
+proc seq_changes {} {
+    set clk {}
+    for {set k 0} {$k < 40} {incr k} { lappend clk [list [expr {($k + 0.5) * 1e-6}] 1] [list [expr {($k + 1.0) * 1e-6}] 0] }
+    set g {{0.0 0}}
+    foreach k {0 1 2 10 11 30} { lappend g [list [expr {($k + 0.5) * 1e-6}] 1] [list [expr {($k + 1.0) * 1e-6}] 0] }
+    dict create in_clk [linsert $clk 0 {0.0 0}] gclk $g n1 {{0.0 0} {9.5e-6 1} {11.5e-6 0} {29.5e-6 1}} \
+        en {{0.0 1} {9.5e-6 0} {11.5e-6 1} {29.5e-6 0}} in_d {{0.0 1}} in_rst {{0.0 1}} out_q {{0.0 0} {11.5e-6 1}}
 }
 
 test logic-netlist {ports without the supplies, and the cells} -body {
@@ -266,19 +297,150 @@ test partition {a cell is active when one of its inputs switches, whichever} -bo
     list [partition $net $pins {n1 1}] [partition $net $pins {in_b 1}] [partition $net $pins {}]
 } -result {{0 {1 2}} {1 {0 2}} {{} {0 1 2}}}
 
-test part-text {the part's cells, its clock from the source, the rest held at their values} -body {
-    lassign [tiny] net pins
-    set map [logic_map [slurp [file join $cases power_logic_inst.sp]] [dict get $net ports]]
-    set changes [dict create n1 {{0.0 x} {1e-9 1}} in_b {{0.0 0}}]
-    lassign [part_text $net $pins $map $changes {0} {}] body hold
-    list [llength [split [string trim $body] \n]] [split [string trim $hold] \n]
-} -result {1 {{rclkao clkao_s in_a 1k} {rh_n1 vdd_pin n1 1k}}}
+# ---- the stretches ----
 
-test part-text-unknown {a net held from the other part that the gate-level run left unknown fails} -body {
+test gated-clocks {the clock gates' outputs; a netlist without one fails} -body {
+    list [gated_clocks [lindex [seq] 0]] [catch {gated_clocks [lindex [tiny] 0]} msg] $msg
+} -result {gclk 1 {the synthesised netlist has no clock gate (dlclkp)}}
+
+test bursts {the gated clock's pulses on consecutive cycles form a burst: first rise, last fall} -body {
+    lmap b [bursts [seq_changes] gclk 1e-6] { lmap t $b { format %.2f [expr {$t * 1e6}] } }
+} -result {{0.50 3.00} {10.50 12.00} {30.50 31.00}}
+
+test bursts-stuck {a gated clock that stays high fails} -body {
+    bursts [dict create g {{0.0 0} {0.5e-6 1} {1e-6 0} {1.5e-6 1}}] g 1e-6
+} -returnCodes error -match glob -result {the gated clock stays high after 1.5e-06 s*}
+
+test stretches {the busy stretch starts a cycle early, where the quiet one then loses two cells (46 against 80 cells x us)} -body {
+    lassign [seq] net pins
+    set c [seq_changes]
+    lassign [stretches $net $pins $c [bursts $c gclk 1e-6] 20e-6 1e-6] ta tb busy quiet
+    list [format %.2f [expr {$ta * 1e6}]] [format %.2f [expr {$tb * 1e6}]] $busy $quiet
+} -result {9.25 12.25 {0 1 2 3} {0 1}}
+
+test stretches-few-bursts {no standby test, or no second one to end the period, fails} -body {
+    lassign [seq] net pins
+    set c [seq_changes]
+    set bl [bursts $c gclk 1e-6]
+    list [catch {stretches $net $pins $c [lrange $bl 0 0] 20e-6 1e-6} m1] $m1 [catch {stretches $net $pins $c [lrange $bl 0 1] 20e-6 1e-6} m2] $m2
+} -result {1 {the gated clock has 1 burst(s) in the gate-level run: no standby test after the entry} 1 {the gate-level run ends before the second standby test}}
+
+test stretches-early-test {a next test within the period fails} -body {
+    lassign [seq] net pins
+    set c [seq_changes]
+    stretches $net $pins $c [bursts $c gclk 1e-6] 25e-6 1e-6
+} -returnCodes error -result {the gated clock opens again within a period of the first standby test}
+
+test part-text {the part's cells, its clock from the source, the rest held at their values at the stretch's start} -body {
+    lassign [seq] net pins map
+    lassign [part_text $net $pins $map [seq_changes] {2 3} 12.25e-6 29.25e-6] body hold
+    list [llength [split [string trim $body] \n]] [split [string trim $hold] \n]
+} -result {2 {{rh_gclk vss_pin gclk 1k} {rh_in_rst vdd_pin in_rst 1k} {rh_n1 vss_pin n1 1k}}}
+
+test part-text-clock {the CLK_AO port comes from the clock source} -body {
+    lassign [seq] net pins map
+    lindex [part_text $net $pins $map [seq_changes] {0 1} 12.25e-6 29.25e-6] 1
+} -result "rh_en vdd_pin en 1k\nrclkao clkao_s in_clk 1k\nrh_in_d vdd_pin in_d 1k\nrh_in_rst vdd_pin in_rst 1k\n"
+
+test part-text-moving {a held net that changes within the stretch fails} -body {
+    lassign [seq] net pins map
+    part_text $net $pins $map [seq_changes] {2 3} 9.25e-6 12.25e-6
+} -returnCodes error -result {net gclk, held for a part, changes within 9.25e-06 to 1.225e-05 s}
+
+test part-text-unknown {a held net that the gate-level run leaves unknown fails} -body {
     lassign [tiny] net pins
     set map [logic_map [slurp [file join $cases power_logic_inst.sp]] [dict get $net ports]]
-    part_text $net $pins $map [dict create n1 {{0.0 x}}] {0} {}
-} -returnCodes error -result {net n1 ends at 'x' in the gate-level run}
+    part_text $net $pins $map [dict create n1 {{0.0 x}} in_a {{0.0 0}}] {0} 1e-6 2e-6
+} -returnCodes error -result {net n1 is 'x' at 1e-06 s in the gate-level run}
+
+test flop-nodes {a flip-flop's storage nodes with their sense; a clock gate has none; an unknown cell fails} -body {
+    list [flop_nodes sky130_fd_sc_hd__dfrtp_1] [flop_nodes sky130_fd_sc_hd__dlclkp_1] [catch {flop_nodes sky130_fd_sc_hd__dfxtp_1} msg] $msg
+} -result {{a_1108_47# 1 a_1283_21# 0} {} 1 {no storage nodes known for the kit cell sky130_fd_sc_hd__dfxtp_1}}
+
+test state-ics {each flip-flop's slave latch from its Q at that time, both senses} -body {
+    lassign [seq] net pins
+    list [split [string trim [state_ics $net $pins [seq_changes] {0 1 2 3} 10e-6]] \n] \
+        [split [string trim [state_ics $net $pins [seq_changes] {1} 12e-6]] \n]
+} -result {{{.ic v(x1.a_1108_47#)={vdd}} {.ic v(x1.a_1283_21#)=0} {.ic v(x2.a_1108_47#)=0} {.ic v(x2.a_1283_21#)={vdd}}} {{.ic v(x1.a_1108_47#)=0} {.ic v(x1.a_1283_21#)={vdd}}}}
+
+test breakpoints {corners every 0.25 ns over 1.5 ns from each edge, repeated each period} -body {
+    regexp {pwl\((.*)\) r=0} [breakpoints 0.25e-6 1e-6 0.25e-9 1.5e-9] -> pts
+    set t [lmap {a b} $pts { set a }]
+    list [llength $t] [lrange $t 0 2] [lindex $t 7] [lindex $t 8] [lindex $t end]
+} -result {16 {0 2.5e-07 2.5025e-07} 2.515e-07 7.5e-07 1e-06}
+
+test load-buffers {the whole circuit's output buffers on the ports the part drives, on their own supply} -body {
+    set core "xob_strobe strobe_o vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2\nxob_cwr cwr_o vss vss vdd vdd cwr sky130_fd_sc_hd__buf_2\n"
+    list [load_buffers $core {strobe_o out_4 cwr_o out_5} {out_4 1}] [catch {load_buffers $core {cwr_o out_5} {}} msg] $msg
+} -result {{xload_strobe out_4 vss vss vdd_load vdd_load strobe_load sky130_fd_sc_hd__buf_2
+} 1 {output buffer xob_strobe reads strobe_o, which is not a logic port}}
+
+# ---- the idle cells' leakage ----
+
+test cell-states {idle cells counted by cell, input values and Q} -body {
+    lassign [seq] net pins
+    set c [seq_changes]
+    dict set c in_clk {{0.0 0}}
+    dict set c gclk {{0.0 0}}
+    cell_states $net $pins $c {0 1 2 3} 10e-6
+} -result {{sky130_fd_sc_hd__dlclkp_1 {0 0} 0} 1 {sky130_fd_sc_hd__dfrtp_1 {0 1 1} 1} 1 {sky130_fd_sc_hd__dfrtp_1 {0 1 1} 0} 1 {sky130_fd_sc_hd__inv_1 {1} -} 1}
+
+test cell-states-count {two cells in one state count twice} -body {
+    lassign [seq] net pins
+    set c [dict create in_clk {{0.0 0}} gclk {{0.0 0}} n1 {{0.0 1}} en {{0.0 0}} in_d {{0.0 1}} in_rst {{0.0 1}} out_q {{0.0 1}}]
+    cell_states $net $pins $c {1 2} 1e-6
+} -result {{sky130_fd_sc_hd__dfrtp_1 {0 1 1} 1} 2}
+
+test cell-states-clock {an idle flip-flop whose clock is high fails} -body {
+    lassign [seq] net pins
+    cell_states $net $pins [seq_changes] {1} 10.7e-6
+} -returnCodes error -result {x1 (sky130_fd_sc_hd__dfrtp_1) has its clock high while idle}
+
+test leak-currents {each state's current over the settle's second half, as a positive current} -body {
+    set t [dict create names {time i(vvk0) i(vvk1)} rows {{0 -1e-9 -5e-12} {1e-6 -2e-12 -3e-12} {2e-6 -2e-12 -3e-12}}]
+    set l [leak_currents $t {a b} 2e-6]
+    list [format %.3g [dict get $l a]] [format %.3g [dict get $l b]]
+} -result {2e-12 3e-12}
+
+test leak-currents-garbled {a table with too few currents, or a current into the supply, fails} -body {
+    set t [dict create names {time i(vvk0) i(vvk1)} rows {{0 -1e-12 1e-12} {2e-6 -1e-12 1e-12}}]
+    list [catch {leak_currents $t {a b c} 2e-6} m1] $m1 [catch {leak_currents $t {a b} 2e-6} m2] $m2
+} -result {1 {the leakage table has 2 currents for 3 states} 1 {state 'b' returns 1e-12 A into its supply}}
+
+test weighted {counts times currents: 3 x 2 pA + 1 x 10 pA} -body {
+    format %.3g [weighted {a 3 b 1} {a 2e-12 b 10e-12 c 1e-9}]
+} -result 1.6e-11
+
+test weighted-missing {a state with no leakage fails} -body {
+    weighted {a 3 d 1} {a 2e-12}
+} -returnCodes error -result {no leakage for the state 'd'}
+
+test period-current {the stretches' charge over the period: 1 uA for 10 us and 2 uA for 90 us is 1.9 uA, whichever order} -body {
+    list [format %.4g [period_current {1e-6 10e-6 2e-6 90e-6} 100e-6]] [format %.4g [period_current {2e-6 90e-6 1e-6 10e-6} 100e-6]]
+} -result {1.9e-06 1.9e-06}
+
+test period-current-short {stretches that do not fill the period fail} -body {
+    period_current {1e-6 10e-6 2e-6 80e-6} 100e-6
+} -returnCodes error -result {the stretches last 9e-05 s, not the period 0.0001 s}
+
+# ---- the check against the gate-level run ----
+
+# a stretch's table from 9.25 us: n1 rises at 0.25 us (9.5 us) and falls at 2.25 us (11.5 us)
+proc stretch_table {} {
+    dict create names {time i(vvdd) v(n1)} rows {{0 -1e-7 0} {0.25e-6 -1e-6 0} {0.2501e-6 -1e-6 1.8} {2.25e-6 -1e-7 1.8} {2.2501e-6 -1e-7 0} {3e-6 -1e-7 0}}
+}
+
+test check-stretch {a stretch that follows the gate-level run at every half cycle: no mismatch} -body {
+    check_stretch [stretch_table] [seq_changes] 9.25e-6 0.9 1e-6
+} -result {}
+
+test check-stretch-parts {a net that parts from the gate-level run is named with its time} -body {
+    check_stretch [stretch_table] [dict create n1 {{0.0 0} {9.5e-6 1}}] 9.25e-6 0.9 1e-6
+} -result {net n1 is 0.00 V at 11.75 us, where the gate-level run has 1}
+
+test check-stretch-column {a column that is not a node voltage fails} -body {
+    check_stretch [dict create names {time i(vvdd) i(vx)} rows {{0 0 0} {1e-6 0 0}}] [seq_changes] 9.25e-6 0.9 1e-6
+} -returnCodes error -result {column i(vx) is not a node voltage}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -1,7 +1,9 @@
-* pin lists of three cells in the kit's form, for the power bench's tests
+* pin lists of four cells in the kit's form, for the power bench's tests
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
 .ends
 .subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
 .ends
 .subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
+.ends
+.subckt sky130_fd_sc_hd__dlclkp_1 CLK GATE VGND VNB VPB VPWR GCLK
 .ends

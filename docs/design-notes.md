@@ -56,6 +56,51 @@ bitcell, precharge, write_driver, sense_amp, wl_driver; bench, corner and sample
 - **Timing assumption for memctl.** The array needs one cycle with pre_n low between accesses: after a
   write or read one bitline sits at 0 V, and pre_n only falls at the edge that ends the access.
   `array_rw` runs access, precharge, access, ...
+- **With mismatch, reads came back wrong column by column: the precharge returned before the sense
+  amplifiers had decided.** The whole circuit with mismatch (retain, tt, seed 1, run st_mm; schematic,
+  tile extracted) read columns 3, 8 and 14 as 1 and column 1 as 0 in most rows, whatever they held
+  (233 of 256 bits). memctl closes the word line, fires sae and returns the precharge at the same
+  falling CLK edge; the top level delays pre_n by a kit dlygate4sd3_1 (about 0.6 ns) so that the
+  precharge returns after the SAs latch. But sae, one buf_2 into the 16 SAs' tails and reset gates
+  (about 0.3 pF), takes about 1.5 ns to rise, so pre_n crossed half swing first: the precharge restored
+  the low bitline before the StrongARM had decided, and each SA decided on its own offset, the same way
+  at every read. The cells kept their data: no read disturb. Runs (schematic):
+  - st_mm's transient again in a copy (same netlist and seed) with the logic's single adc threshold and
+    new reset code (READY 1.51 us after SLEEP low, 2.11 before): the same words (eba8, 555d); the saved
+    cells of rows 0 and 2 held aaaa to the end; in a read of row 0 pre_n fell 56.2 to 56.6 ns after the
+    clock's rise while sae stood at 0.5 to 0.9 V, and both bitlines of columns 1, 3 and 8 were at 1.59 V
+    when sae reached 1.1 V.
+  - `array_reread` (new: memctl's timing through the top level's kit buffers and delay cell, VDDR from
+    the power switch and its capacitor, 16 reads with row 0 read seven times, the read row's cells
+    checked after each read), tt, 2 samples, the array as it was: rw_errors 25 and 6 (columns 9, 12, 13,
+    15; column 11), read_flips 0, sa_slack_ns -1.01 and -0.95 (the low bitline rising through 20 % of
+    vdd a nanosecond before the SA's decision).
+  - `array_rw` read right because it fires sae with the word line open and returns the precharge half
+    a cycle later; its header called that memctl's timing, and now says it is not.
+
+  Fix (cells/precharge.sch, netlist/column.sp): each precharge and equaliser path is two PMOS in series,
+  one on pre_n (off at an access's start as before) and one on prg_n, which falls through an RC
+  hold-off in the leaf (a minimum NMOS switch into an NMOS W=0.42 L=6 with its gate on vdd, and a W=2
+  L=3 gate capacitor); an NMOS resistor is slow where the SA's NMOS tail and inputs are. The leaf gains
+  vdd and vss pins. `array_reread`, 2 samples a corner: every error count 0; bl_hold_ns / sa_decide_ns /
+  sa_slack_ns (worst sample) tt 4.29 / 0.65 / 3.71, ss 7.03 / 0.92 / 6.21, ff 2.36 / 0.49 / 1.94, sf
+  5.60 / 0.81 / 4.91, fs 3.30 / 0.55 / 2.80; read_margin_mv 1480, 1379, 1587, 1318, 1645 (1452 at tt
+  before); VDDR's droop when the precharge returns 114, 100, 170, 102, 128 mV (182 at tt before).
+  `array_rw`, 2 samples a corner: 0 errors. The hold-off's standby current from vdd, 16 columns: 0.008 nA
+  at tt, 0.12 nA at ff 70 C (one leaf, scratch deck). The word line is below 10 % of vdd within 0.1 ns
+  of sae's 10 % rise (wl_sae_ns), so the kickback above (kick_mv 730 to 850 here) reaches no cell.
+  Dropped on the way: four more kit delay cells on pre_n (both edges) kept the precharge on for 2 ns
+  more of each word line (read_margin_mv 1132 against 1452, tt, 2 samples); a W=0.42 L=16 NMOS
+  switching prg_n kicked it to -0.7 V with its channel charge (VDDR droop 310 mV); a pfet_01v8_hvt W=0.42
+  L=0.5 leaks 70 nA at ss 0 C (that bin; W=0.84: 0.14 pA).
+  The whole circuit with the new leaf (st_mm's transient in a copy, tt, seed 1, a new mismatch instance
+  since the leaf's devices shift the draws): every read of row 0 after READY and every bit of columns 1,
+  3, 8, 14 right, 245 of 256 bits; the one wrong cell that was saved (row 2, column 2) held 0 at the
+  0.458 V hold and flipped while VDDR rose to 1.5 V in 7 ns at the wake, before any read. The same
+  transient with time points forced every 0.25 ns over the wake read 256 of 256: retain's transient took
+  steps of up to 1.9 ns across the 7 ns wake ramp, and its integration flipped cells (retain's deck,
+  open). A block run of the wake (the array at a 0.456 V hold, the switch turned on through a kit
+  inverter, VDDR 0.46 to 1.47 V in 6 ns; tt, 2 samples) changed no cell with either leaf.
 
 ## Top level, logic and the retain bench
 
@@ -106,10 +151,23 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
 - **One array current needs the array at the bench's top.** `.probe` reaches only top-level instances,
   so the top's body is `netlist/gladrv_core.sp`, which `netlist/gladrv.sp` wraps as the subcircuit and
   `retain` includes at its own top, where `.probe i(xarr,52)` reads the array's VDDR pin.
-- **The power bench is too long for CI.** With the logic as its 488 synthesised cells at transistor
-  level (about 8700 MOS in all) a 10 us stretch took about 4 CPU minutes, and the bench (a calibration
-  and two 100 us strobe periods, about 310 us) did not finish in 30 minutes at tt. It runs outside CI
-  (`make power`) and the row is open in `signoff/pending`.
+- **The power bench was too long for CI, and its transistor-level logic miscounted (closed).** With
+  the logic as its 488 synthesised cells at transistor level one run held 6 GB and took about an hour.
+  The command bench (`benches/power.tcl`) splits it: the whole circuit with the co-simulated logic over
+  one standby period, and the synthesised logic alone. The logic alone first miscounted (a flip-flop
+  missed a D stable for 1 us; ctrl left ACTIVE a cycle early) for two reasons at the clock edges: the
+  kit's logic cells carry no junction areas, so their nodes hold about 1 fC and the default charge
+  tolerance let steps of 0.3 to 0.4 ns cross each edge; and the synthesised netlist has no clock tree,
+  so ctrl's clock gate lags CLK_AO by about 0.45 ns and data launched on CLK_AO reaches the gated
+  flip-flops 0.15 ns after their edge (OpenSTA on the bare netlist: 47 ps of hold slack at tt, 26 ps at
+  ff; the routed netlist of the flow has its clock tree and hold buffers). Fix, in the bench: a
+  breakpoint source every 0.25 ns over the 1.5 ns after each CLK_AO edge (steps of 0.1 ns there); the
+  period in two stretches (16 us around the standby test, 177 cells; 84 us of tracking, 35 cells), each
+  from the gate-level state, checked against the gate-level run net by net; the idle cells' leakage
+  from one instance a state. tt: 2.358 uW in 8.3 CPU-minutes; ff: 3.62 uA (the stretch row's 1 uA
+  missed, mostly VDD current) in 9.7 (scratch power2 runs; schematic, no mismatch). The logic's figure
+  is that of the bare synthesised netlist, without the flow's clock tree and hold buffers, and with the
+  kit cells' missing junction areas: it reads low.
 - **Simulation time.** The first whole-circuit transient (about 128 us) took about 14 CPU minutes.
   ngspice reduces trtol to 1 for XSPICE devices (`xtrtol=7` restores the default) and each XSPICE event
   restarts the time step from a small value, about 15 time points for every CLK_AO edge; each Newton
@@ -239,6 +297,14 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
   bench's scratch probe). Fix: one threshold at VDD/2 (netlist/logic_cosim.sp); the kit buffers cross
   it in well under a nanosecond. The standby bench's lost and shifted CWR and STROBE pulses may have
   the same cause; not shown.
+- **The standby bench gives valid figures at tt since the bridge fix (this session).** With one
+  threshold at VDD/2 in the bridges (no UNKNOWN band, above) the CWR and STROBE pulses came out 1 us
+  wide and the strobes 100 us apart (206.5 to 606.5 us) at the canary tolerances. Run s3_standby
+  (`signoff sim benches/standby.toml standby --corner tt`, no mismatch, schematic): calibration from 14
+  stopped at 11 and held 12 (438.5 mV); at G = 1 no raise over five strobes (category 3's q - qb before
+  each strobe 66.5 to 66.6 mV, read pass); at G = 0 the hold on the failing code 11: the first strobe
+  read fail (25.4 mV), the code rose to 12 and the next four read pass (64.8 to 66.6 mV): exactly one
+  raise. 34 and 32 CPU-minutes for the two transients. The other corners are not run.
 - **A reset held low from time zero reached no register in Icarus.** `always_ff @(negedge rst_n)` sees
   no edge from a level that is low from the start: memctl stayed unknown for good where CLK ran only
   after the reset, ctrl until its first CLK_AO edge (the reset test: 49 unknown output bits). Fix: the

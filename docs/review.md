@@ -41,11 +41,11 @@ that closes it and its state after this round. Figures name their run; all are s
 | ID | finding | closed by | state |
 |---|---|---|---|
 | L1 | the canaries measure the header's PMOS threshold, not the array's DRV | a table at 5 corners x 2 seeds of each category's dwell failure rail against the worst DRV of the same instance; rail_margin met at every corner in CI | open: the table is built (`docs/canary.md`, bench `spread`, 10 runs): no category and guard fits at all ten; four sink designs tried and recorded (design notes, canary items 13 to 16); rail_margin and retention stay in `signoff/pending` |
-| L2 | standby tests the canary differently from calibration | a standby bench over five strobes at every corner: no raise at the chosen c and G, one raise then none at G = 0 | open: the logic is built (every standby strobe repeats calibration's rewrite, dwell and strobe; checked in Icarus with a behavioural canary); the standby bench runs but has no valid figure (lost logic events at the canary tolerances; design notes) |
+| L2 | standby tests the canary differently from calibration | a standby bench over five strobes at every corner: no raise at the chosen c and G, one raise then none at G = 0 | closed at tt, open at the other corners: the standby bench (`benches/standby.toml`, outside CI) at tt, no mismatch, schematic (run s3_standby): G = 1, no code raise over five strobes; G = 0, exactly one raise and then none; its earlier lost CWR and STROBE pulses came from the bridges' UNKNOWN band (double clocks; fixed, design notes); ss, ff, sf, fs not run (about 66 CPU-minutes a run, two runs a corner) |
 | L3 | the tap-mux output leaves its range at standby entry | the failing cases enter cleanly; the entry bench with the SW_N and BLEED edges skewed 1 ns both ways | closed for what was run: MIM filters on VTGT and VSTOP, no .nodeset and no operating point in the whole circuit, VTGT checked in every retain run (0.19 to 0.83 V after reset); the entry bench at tt with BLEED 1 ns after and before SW_N: undershoot 5.17 and 5.26 mV; the retain runs of the README (no mismatch, every corner, both patterns at tt) enter cleanly; the first session's failing cases with mismatch (ss seed 1) were not re-run, as retain's mismatch runs are outside CI |
-| L4 | the DC part of retain can hang | every retain run ends within its minutes | built: no co-simulated logic in the static sweeps (the logic's outputs held by bench sources), which are now a pseudo-transient; the runs of the README ended; with mismatch the static sweeps took 13 CPU-minutes and more (design notes), and retain is outside CI, so CI does not show it: open |
-| L5 | retain costs too much for CI | CPU-minutes of each bench and CI's wall time in the README; CI green | open: retain is one Tcl command bench of two ngspice processes (static sweeps, then one transient), but one run costs about 16 CPU-minutes with no mismatch and over 30 with it (README, design notes: the attempts), so it runs outside CI (`benches/retain.toml`) |
-| L6 | the power row has no figure | standby_power met in CI at tt; standby_current_fast printed at ff | open: the command bench (`benches/power.tcl`, the analog domain with the co-simulated logic, and the synthesised logic alone) and its tests are built; it is not in CI yet (its first run at tt did not finish in 20 CPU-minutes) |
-| L7 | the worst DRV is one number from a fragile sweep | the worst cell's DRV re-swept with the rest held; the two figures within 6 mV | built: retain prints drv_worst_mv and drv_check_mv and the worst cell (row, column, stored value); the runs of the README (no mismatch) agree within 1.4 mV; with mismatch not shown (retain outside CI): open |
-| L8 | co-simulation errors go unread | logs free of co-simulation errors; a broken log fails the bench (own test) | built: every process's log is read and any error, "time reversal" or "behind vtime" line fails the run (own tests `log-2`, `log-3` of `tests/retain.test`); the retain runs of the README passed that check; the standby bench met lost logic events with a clean log (design notes): open |
+| L4 | the DC part of retain can hang | every retain run ends within its minutes | closed for what was run: no co-simulated logic in the static sweeps; the static sweeps now stop at each state's first loss and end in 3 to 4 CPU-minutes at tt, with and without mismatch (design notes); retain stays outside CI for its cost (L5), so CI does not show it |
+| L5 | retain costs too much for CI | CPU-minutes of each bench and CI's wall time in the README; CI green | open, out of CI's budget: the static sweeps now stop at each state's first loss (3.5 CPU-minutes with mismatch, over 13 before) and CLK_AO has no breakpoints, but the transient still costs about 13 CPU-minutes (24 ms a Newton iteration for 18,135 equations, about 6 iterations a time point, 400 to 500 points a microsecond while the array is read and written): about 17 CPU-minutes a run, the twelve runs of the rows about 200, CI's whole budget; retain runs outside CI (`benches/retain.toml`, `make retain-rows`), attempts in the design notes |
+| L6 | the power row has no figure | standby_power met in CI at tt; standby_current_fast printed at ff | in CI: the command bench `power` (the whole circuit with the co-simulated logic over one strobe period, and the synthesised logic alone at transistor level in two stretches checked against its gate-level run) runs at tt and ff; before CI, runs of the bench gave 2.358 uW at tt (row met) and 3.62 uA at ff (the stretch row's 1 uA missed), 8.3 and 9.7 CPU-minutes (schematic, no mismatch); CI's figures in the README |
+| L7 | the worst DRV is one number from a fragile sweep | the worst cell's DRV re-swept with the rest held; the two figures within 6 mV | closed at tt for what was run: the worst DRV and its re-sweep agree within 2.3 mV at tt with no mismatch (188.0 and 185.7 mV, run s3_tt0) and 1.2 mV with mismatch (312.0 and 310.8 mV, run st_mm, pass a only); ss (9.6 mV apart at 0 C, run n_ss) and the rows' mismatch runs at the other corners are open (retain outside CI) |
+| L8 | co-simulation errors go unread | logs free of co-simulation errors; a broken log fails the bench (own test) | built: every process's log is read and any error, "time reversal" or "behind vtime" fails a run (own tests); the lost and shifted logic events of the standby bench came from the bridges' UNKNOWN band, now a single threshold (design notes); the retain run at tt after it (s3_tt0) has a clean log |
 | L9 | the whole circuit decides the canaries with tolerances the canary bench rejected | once per corner, the stop code at default against the canary bench's tolerances | open: the canary bench at defaults moved a category's dwell rail by up to two codes (tt, seed 1; `docs/canary.md`); the whole circuit still runs at the defaults, for its cost |
