@@ -19,7 +19,7 @@ SIGNOFF_JOBS ?= 5
 PLOT_RUN     ?= build/signoff/retain.sim.retain/spec/retain/tt
 UNIT_TESTS   := $(wildcard tests/*.test)
 
-.PHONY: all netlist rtl synth sim retain retain-rows standby unit test plots clean
+.PHONY: all netlist rtl synth sim retain retain-rows cg standby unit test plots clean
 
 all: netlist rtl synth layout
 
@@ -67,6 +67,15 @@ retain: all
 # the README with the run)
 retain-rows: all
 	@set -e; for c in tt ss ff sf fs; do signoff sim benches/retain.toml retain --corner $$c; done
+
+# the model's choice of c and G over the corners and seeds (docs/cg.md): the parameters that the model
+# bench fitted in each run folder of CI's sign-off run (or of CG_RUNS), then the model at every c and G
+CG_RUNS ?= $(wildcard build/signoff/gladrv/spec/model/*)
+cg:
+	@test -n "$(CG_RUNS)" || { echo "make cg: no model bench runs (run make test, or set CG_RUNS)"; exit 1; }
+	@mkdir -p build/cg
+	tclsh model/cg.tcl collect build/cg/params.tsv $(CG_RUNS)
+	tclsh model/cg.tcl table build/cg/params.tsv docs/cg.md
 
 # the standby bench (review L2): five strobe periods at every corner, outside CI (its figures are
 # recorded in the canary datasheet)
