@@ -25,98 +25,79 @@ feedback for standby supply scaling; J. Wang with B. Calhoun), sections 2.2, 3.2
 
 ## Results
 
-Every row of the specification, its limit, and the figures of CI's run of this commit (`make test`:
-`signoff run -j 5` on `signoff/gladrv.toml` and `signoff/canary_tile.toml`), all **schematic**
-(transistor-level netlists from the xschem leaves, estimated wire capacitance on bit lines and word
-lines) except the canary tile, which every bench of `signoff/gladrv.toml` simulates **extracted** from
-its layout. Two fixed-seed mismatch samples where the row has them (seeds 1 and 2). Open rows are
-listed in `signoff/pending` with their reasons.
+Every row of the specification, its limit, and its figures, each with the run that made it.
+"CI" is `make test` of the commit named below (`signoff run -j 5` on `signoff/gladrv.toml` and
+`signoff/canary_tile.toml`). All figures are **schematic** (transistor-level netlists from the xschem
+leaves, with junction areas and estimated wire capacitance on bit lines and word lines) except where
+marked **extracted** (the canary tile, which every bench of `signoff/gladrv.toml` simulates from its
+layout) or **model** (the real-number model). Two fixed-seed mismatch samples where the row has them
+(seeds 1 and 2). Open rows are in `signoff/pending` with their reasons and best figures; the datasheet
+(`docs/datasheet.md`) carries the same table with the block figures beside it.
 
-CI runs `signoff/gladrv.toml` (pm, startup, tile) and `signoff/canary_tile.toml` (the tile's DRC, LVS,
-extraction and its own row). The whole-circuit bench `retain` runs outside CI (`benches/retain.toml`):
-with mismatch one run costs over 30 CPU-minutes, so the twelve runs of its rows would take about 400
-of CI's 200 CPU-minutes (design notes); its rows are open in `signoff/pending`, and its figures below
-come from runs of this commit's bench with no mismatch, named in the last column.
+CI runs the benches pm, startup, tile, logic, flow, power, model and drvfit of `signoff/gladrv.toml`,
+and `signoff/canary_tile.toml` (the tile's DRC, LVS, extraction and its own row). The whole-circuit
+bench `retain` runs outside CI (`benches/retain.toml`, `make retain-rows`): one run with mismatch costs
+about 17 CPU-minutes (static sweeps 3.5, transient 13), so the twelve runs of its rows would take about
+200 of CI's 200 CPU-minutes for everything (design notes: the attempts); its rows stay open in
+`signoff/pending`, and its figures below come from the named runs outside CI.
 
 | row | limit | tt | ss | ff | sf | fs | view | run |
 |---|---|---|---|---|---|---|---|---|
-| retention (bits read back, checkerboard) | 256 of 256 | 256 | **240** | - | - | - | schematic | outside CI: retain, no mismatch (tt: r7base; ss: n_ss); open |
-| retention_inverse (inverse pattern, tt) | 256 of 256 | 256 | | | | | schematic | outside CI: retain, no mismatch, pattern 1 (n_tt1); open (its rows need two mismatch samples) |
-| rail_margin (held rail - worst DRV) | 20 to 150 mV | 274.9 (458.1 - 183.1); inverse 255.3 | **467.5** (575.1 - 107.6) | - | - | - | schematic | outside CI (r7base, n_ss); open (design review L1) |
-| array_leakage (held rail / 1.8 V) | at most 25 % | 22.5; inverse 22.1 | **-4.2** (not settled) | - | - | - | schematic | outside CI (r7base, n_ss); open |
-| wake_time (first right word after SLEEP low) | at most 3 us (ss) | 2.31 | 2.31 | | | | schematic | outside CI (r7base, n_ss); open |
-| standby_power (tt, 27 C) | at most 4 uW | not run | | | | | transistors | open: the power bench is not in CI yet |
+| retention (bits read back, checkerboard) | 256 of 256 | 256 (no mismatch); 233 (seed 1) | 240 (no mismatch) | - | - | - | schematic, tile extracted | outside CI: retain (tt: s3_tt0, st_mm; ss: n_ss of the last session); open |
+| retention_inverse (inverse pattern, tt) | 256 of 256 | 256 (no mismatch) | | | | | schematic | outside CI: retain, pattern 1 (n_tt1 of the last session); open: the rows' samples not run |
+| rail_margin (held rail - worst DRV) | 20 to 150 mV | 270.0 (no mismatch); 144.4 (seed 1, state a only) | 467.5 (no mismatch) | - | - | - | schematic | outside CI (s3_tt0, st_mm, n_ss); open (design review L1) |
+| array_leakage (held rail / 1.8 V) | at most 25 % | 22.0 (no mismatch); 23.6 (seed 1) | not settled | - | - | - | schematic | outside CI (s3_tt0, st_mm, n_ss); open |
+| wake_time (first right word after SLEEP low) | at most 3 us (ss) | 1.71 (no mismatch) | 2.31 (no mismatch, before the bridge fix) | | | | schematic | outside CI (s3_tt0, n_ss); open |
+| standby_power (tt, 27 C) | at most 4 uW | **2.358** | | | | | schematic (tile extracted), logic at transistor level | CI, bench power (met) |
 | phase_margin (10 nA / 100 nA / 1 uA, lower of BOOST off and on) | at least 45 deg | 96.6 / 97.7 / 101.8 | 96.5 / 97.8 / 102.4 | 97.7 / 98.4 / 101.7 | 96.9 / 97.8 / 101.8 | 97.1 / 98.2 / 102.4 | schematic (tile extracted) | CI, bench pm (met) |
 | startup (rail within 10 mV of its code from a supply ramp) | at most 10 us | 2.16 | 3.03 | 1.47 | 1.86 | 2.33 | schematic (tile extracted) | CI, bench startup (met) |
-| tile_rail_extracted (failure rail under a 10 us dwell, category 3: schematic / extracted, delta) | at most 15 mV | 435 / 430, 5 | 585 / 585, 0 | 280 / 265, 15 | 390 / 385, 5 | 445 / 435, 10 | extracted | CI, bench tile (met; ff at the limit, on a 5 mV grid) |
-| model_agreement | at most 20 mV | not built | | | | | model | open |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | | | | RTL | open |
-| flow_routed, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | not built | | | | | layout of the logic | open |
-| entry_undershoot (the project's row, `benches/retain.toml`) | at most 10 mV | 5.62; inverse 5.27 | 4.16 | - | - | - | schematic | outside CI (r7base, n_ss) |
-| stretch: standby_current_fast (ff, 70 C) | at most 1 uA | | | not run | | | transistors | printed only |
-| stretch: drv_tail_fit | at most 10 mV | not built | | | | | model | printed only |
+| tile_rail_extracted (category 3's failure rail under a 10 us dwell: schematic / extracted, delta) | at most 15 mV | 435 / 430, 5 | 585 / 585, 0 | 280 / 265, 15 | 390 / 385, 5 | 445 / 435, 10 | extracted | CI, bench tile (met) |
+| model_agreement (seeds 1 / 2) | at most 20 mV | 0.85 / 0.60 | run failed / 19.55 | run failed / run failed | 0.07 / 0.49 | run failed / run failed | model against schematic | CI, bench model; open: five of ten runs ended in an error of the transistors' side (pending) |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures of 1,271 checks, 0 unknown | | | | | RTL (Icarus) | CI, bench logic (met) |
+| flow_routed, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | 0 violations; setup slack 26.32 ns; hold slack 0.207 ns | | | | | routed logic, slow and fast Liberty, 5 % derate | CI, bench flow (met) |
+| entry_undershoot (the project's row, `benches/retain.toml`) | at most 10 mV | 5.07 (no mismatch); 90.3 (seed 1) | 4.16 (no mismatch) | - | - | - | schematic | outside CI (s3_tt0, st_mm, n_ss); open |
+| stretch: standby_current_fast (ff, 70 C) | at most 1 uA | | | 3.595 uA (6.47 uW; missed) | | | schematic, logic at transistor level | CI, bench power (printed only) |
+| stretch: drv_tail_fit (seeds 1 / 2) | at most 10 mV | 6.36 / 11.94 | | | | | model against schematic Monte Carlo | CI, bench drvfit (printed only) |
 
-The canary tile's own configuration (`signoff/canary_tile.toml`) ended SIGNOFF PASS in CI: zero DRC
-errors (Magic and KLayout), an LVS match, its row tile_rail_alone met (the same figures as above), and
-its planted layout fault caught by LVS. `signoff/gladrv.toml` ended SIGNOFF OPEN, with its planted
-circuit fault (the header's gate on vss) caught by tile_rail_extracted.
-
-What the retain runs with no mismatch showed (`signoff sim benches/retain.toml retain --samples 0`,
-private output folders named in the table; schematic, tile extracted):
-- tt, checkerboard (r7base): static sweeps: worst DRV 183.1 mV (cell row 0, column 0, value 0), its
-  re-sweep alone 184.5 mV, category 3's static failure rail 451 mV, so CODE0 = 14; calibration stopped
-  at 12 and held 13 (stop + G, R6), the rail within 1.0 mV of VTGT at each canary write (R1); hold
-  458.1 mV; entry undershoot 5.6 mV (R3); array current 0.85 nA at the hold against 3.76 nA at 1.8 V;
-  256 of 256 bits; first right word 2.31 us after SLEEP low.
-- tt, inverse checkerboard (n_tt1, the plot above): the same static figures; calibration from 14 stopped
-  at 11 and held 12 (438.4 mV; the canary's decision at code 12 differs from the checkerboard run's,
-  design review L9), rail within 1.7 mV of VTGT at each canary write, undershoot 5.3 mV, 256 of 256
-  bits, first right word 2.31 us after SLEEP low; CPU 3.3 + 14.8 minutes.
-- ss, checkerboard (n_ss): worst DRV 107.6 mV, its re-sweep 117.2 mV (9.6 mV apart, over review L7's
-  6 mV: at 0 C the cells' femtoampere currents leave the pseudo-transient's nodes short of their static
-  solution); category 3's static rail 595 mV (CODE0 = 21), stop 18, hold 19 (575.1 mV), 467 mV over the
-  DRV (design review L1); the rail within 4.7 mV of VTGT at a canary write (R1's 2 mV missed: the code
-  step at ss takes 2.15 us, crossings record); undershoot 4.2 mV; **240 of 256 bits: row 7 read back as
-  row 6's word** (cause not found; the rail was 467 mV over the DRV, so not a retention loss); the
-  array's current at the hold read -0.03 nA (not settled in the window at 0 C), so the leakage ratio is
-  not a figure there; first right word 2.31 us after SLEEP low.
-- ff (static sweeps only, the transient was stopped to free memory for CI): worst DRV 247.1 mV, its
-  re-sweep 246.2 mV, category 3's static rail 299 mV (CODE0 = 6): the first-cut canary sits 52 mV
-  over the DRV here, against 268 mV at tt (design review L1).
-- sf: the static sweeps found no cell losing a state down to 0.1 V: with no mismatch the symmetric cell
-  decays there without a crossing (canary notes, item 19); the rows' runs have mismatch.
-- fs: the run was killed by the kernel for memory while CI ran beside it; not repeated.
-
-The rail of a retain run (`docs/retain_rail.png`, made by `docs/retain_plot.tcl` from run n_tt1: tt,
-no mismatch, inverse checkerboard, category 3, guard 1; schematic, tile extracted): the supply ramp
-and reset (the rail at 1.45 V, held by the follower: the co-simulated logic's outputs start at 0 and the
-switch's enable, 1 from time zero, makes no event; open in `signoff/pending`), the calibration from
-code 14 (each code's bleed and settle to VTGT before its canary write, marked, and the strobe 10 us
-later), the stop at code 11 and the hold at 12 (0.438 V), the pattern write at full rail, the standby
-entry with its undershoot (5.3 mV), 13 us at the hold, and the wake.
+The rail of a retain run (`docs/retain_rail.png`, made by `docs/retain_plot.tcl` from run s3_tt0: tt,
+no mismatch, checkerboard, category 3, guard 1; schematic, tile extracted): the supply ramp and reset
+(the rail at 1.45 V, held by the follower, until 3.2 us: the co-simulated logic's outputs start at 0
+and the switch's enable, 1 from time zero, makes no event; open in `signoff/pending`), the switch on at
+CAL, the calibration from code 14 (each code's bleed and settle to VTGT before its canary write,
+marked, and the strobe 10 us later), the stop at code 12 and the hold at 13 (0.458 V), the pattern
+write at full rail, the standby entry with its undershoot (5.1 mV), 13 us at the hold, and the wake.
 
 ![rail of a retain run](docs/retain_rail.png)
 
-Simulation cost (design review R8, L5), CPU-minutes of one run as CI measured them (the benches print
-their processes' CPU seconds; the tools' own time is in `build/signoff/*/report.json`):
+Simulation cost (design review R8, L5): CPU-minutes of one run, from the benches' own printed CPU
+seconds in CI's run (a machine loaded with other work, which inflates them), and runs in CI:
 
 | bench | CPU-minutes a run | runs | where |
 |---|---|---|---|
 | pm | about 2 | 15 (5 corners x 3 loads) | CI |
 | startup | about 1.5 | 5 | CI |
-| tile | about 0.6 (coarse 23 to 30 s, fine 6 s) | 5 in each configuration, 5 more for the planted circuit fault | CI |
-| canary tile DRC, LVS, extraction | under 0.5 | 1 (and 1 for the layout fault) | CI |
-| retain | 16 at tt with no mismatch (static sweeps 2.6, transient 13.1: r7base); over 30 with mismatch | 12 for the rows | outside CI |
-| standby | about 68 at tt | 10 for its rows | outside CI |
+| tile | about 0.5 (coarse 24 to 30 s, fine 6 s) | 5, and 5 more for each of the two planted circuit faults | CI |
+| canary tile DRC, LVS, extraction | under 0.5 | 1, and 1 for the layout fault | CI |
+| logic | under 0.1 | 1, and 1 for the logic fault | CI |
+| flow | about 11 (7 minutes of wall time on two cores) | 1 | CI |
+| power | 10.6 at tt (whole circuit 6.4, logic alone 4.2) | 2 (tt, ff) | CI |
+| model | about 10 (single cells 0.5, canary staircase 3.2, calibration 5.9) | 10 (5 corners x 2 seeds) | CI |
+| drvfit | about 8.5 | 2 | CI |
+| retain | about 17 with mismatch (static sweeps 3.5, transient 13); 16 with none (s3_tt0: 2.8 + 13.5) | 12 for the rows | outside CI |
+| standby | about 33 a transient, two a corner (s3_standby) | 10 for its rows | outside CI |
 
-CI's run of commit de197fc (this commit's code; later commits change documents and the open items' wording) took 895 s wall time on 8 cores (`make test`, `-j 5`), about 50 CPU-minutes.
-The CPU figures are from `/usr/bin/time` around `signoff sim` runs at tt and from the benches' own
-printed CPU seconds, under a loaded machine.
+CI's run of commit ce13d3f on a clean clone with an empty HOME (`.ci/run`; the commits after it change
+documents and the open items' wording only) took 2,291 s of wall time on 8 cores shared with other work,
+and 155 CPU-minutes (user and system time of the whole run, GNU time): within CI's 200. It ended
+SIGNOFF PASS for `signoff/canary_tile.toml` (its layout fault caught by LVS) and SIGNOFF OPEN for
+`signoff/gladrv.toml` (three planted faults caught: the header's gate on vss and the header's finger
+width by tile_rail_extracted, the dropped rewrite at the hold by logic_bench); 275 own tests passed.
 
 Block figures (schematic, the blocks' own benches in `benches/blocks.toml`, each datasheet names its
 runs): the regulator in `docs/regulator.md`, the canary tile, detector and the canary-against-DRV spread
 table in `docs/canary.md`; the array's in the design notes; the crossings of the specification's
-ranges in `docs/crossings.md`; the review findings and their state in `docs/review.md`.
+ranges in `docs/crossings.md`; the choice of c and G in `docs/cg.md`; the review findings and their
+state in `docs/review.md`.
 
 ## Sign-off
 
@@ -136,8 +117,9 @@ CI prints.
 | `netlist/` | hand-written levels above: `column`, `array`, `canary_bank`, `regulator`, `gladrv` (top; its body `gladrv_core`) |
 | `rtl/` | SystemVerilog: `ctrl` (CLK_AO), `memctl` (CLK), `gladrv_logic` (both, one input and one output vector for d_cosim) |
 | `layout/` | `canary_tile.tcl`, the Magic script that draws the canary tile (`make layout`) |
-| `benches/` | plain ngspice decks (`pm`, `startup`, block benches), the Tcl command benches (`retain`, `tile`, `standby`, `canary_spread`, `power`) and their measurement code; `blocks.toml`, `standby.toml`, `crossings.toml`: configurations of the benches outside CI |
-| `flow/` | synthesis of the logic to kit cells for the transistor-level power bench |
+| `benches/` | plain ngspice decks (`pm`, `startup`, block benches), the Tcl command benches (`retain`, `tile`, `power`, `model`, `drvfit`, `logic`, `standby`, `canary_spread`) and their measurement code, the logic bench and reset test (`logic_tb.sv`, `logic_ref.sv`, `logic_reset.sv`); `retain.toml`, `blocks.toml`, `standby.toml`, `crossings.toml`: configurations of the benches outside CI |
+| `flow/` | `run.tcl`, the stock OpenROAD flow of the logic (a command bench); synthesis of the logic to kit cells and its SPICE netlister (`netlist_spice.tcl`) for the power bench |
+| `model/` | the real-number SystemVerilog model (DRV distribution, canary rail, DAC, search, tracking), its Tcl fits and `cg.tcl` (`make cg`) |
 | `signoff/` | the configurations CI runs (`gladrv.toml`, `canary_tile.toml`), the locked copy of the specification's limits, the open items |
 | `tests/` | the project's tests of its measurement code (tcltest), their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `docs/` | review table, design notes, datasheets, crossings record, plots with their Tcl generators |
@@ -154,10 +136,12 @@ make retain       # retain at every corner, no mismatch (outside CI)
 make standby      # the standby bench at every corner (outside CI; about 70 CPU-minutes a corner)
 make unit         # the project's own tests
 make test         # everything from source, own tests, then signoff run on each configuration (CI)
+make retain-rows  # retain with the rows' mismatch samples at every corner (outside CI, about 200 CPU-minutes)
+make cg           # the model's sweep of c and G over the corners (docs/cg.md)
 make plots        # the rail plot from the run of make sim (gnuplot)
 ```
 
 Tools the build uses, installed on this kind of machine: xschem, ngspice (with d_cosim and Icarus's
-libvvp), Icarus Verilog, Yosys, Magic, netgen, KLayout, gnuplot (plots only), Tcl with tcllib and
-tcltest, GNU time, Python 3 (the synthesis netlister), and `signoff`. `.ci/run` installs the Debian
-packages among them.
+libvvp), Icarus Verilog, Yosys, OpenROAD with its stock flow (`$FLOW_HOME`), Magic, netgen, KLayout,
+gnuplot (plots only), Tcl with tcllib and tcltest, GNU time, and `signoff`. `.ci/run` installs the
+Debian packages among them.

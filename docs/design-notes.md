@@ -78,7 +78,10 @@ bitcell, precharge, write_driver, sense_amp, wl_driver; bench, corner and sample
   - `array_rw` read right because it fires sae with the word line open and returns the precharge half
     a cycle later; its header called that memctl's timing, and now says it is not.
 
-  Fix (cells/precharge.sch, netlist/column.sp): each precharge and equaliser path is two PMOS in series,
+  Fix, **not on main** (branch `readpath-precharge` of this repository: cells/precharge.sch,
+  netlist/column.sp, benches/array_reread.sp; its runs below are block runs and scratch whole-circuit
+  runs, and it has not been through CI, so it is not landed; the array on main still has the race, and
+  retain's mismatch runs on main read whole columns wrong): each precharge and equaliser path is two PMOS in series,
   one on pre_n (off at an access's start as before) and one on prg_n, which falls through an RC
   hold-off in the leaf (a minimum NMOS switch into an NMOS W=0.42 L=6 with its gate on vdd, and a W=2
   L=3 gate capacitor); an NMOS resistor is slow where the SA's NMOS tail and inputs are. The leaf gains
@@ -336,6 +339,22 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
   tolerances). The array's standby current for its load took over 3 CPU-minutes as an operating point
   with the cells set by .ic; a transient from the .ic states with uic, averaged over 5.5 to 6 us, is
   used instead.
+
+## The model
+
+- **The model bench agrees where its canary staircase ends, and fails where it does not (open).** The
+  bench (`benches/model.tcl`) fits k, mu0, sigma0 from the hold SNM of 200 single cells, fits each
+  category's failure rail (a VCTRL + b) from a dwell staircase of this run's own canaries (the same
+  devices and mismatch draws as its calibration, checked device by device), runs the model's search on
+  the measured taps and the regulator's offset, and runs the transistors' calibration of the same
+  instance. CI (commit ce13d3f; model against schematic): agree_mv 0.85 and 0.60 mV at tt, 19.55 mV at
+  ss seed 2 (the transistors stopped a code under the model: 17 against 18), 0.07 and 0.49 mV at sf.
+  Five runs ended in errors of the staircase: at ss seed 1 and at ff category 0 did not hold its
+  written 1 at the first step (0.445 V at ss), and at fs category 0 never failed in its coarse steps;
+  these are the first-cut canary's own failures (review L1: at ff the cell's DRV, not the header,
+  decides; at fs the header collapses under the DRV), and the staircase's start and range do not cover
+  them yet. About 10 CPU-minutes a run against the architecture's 5 (the calibration transient 5.9,
+  the staircase 3.2). `make cg` on the five runs that ended: no c and G fits (docs/cg.md).
 
 ## Regulator
 

@@ -12,12 +12,12 @@ it is listed in `signoff/pending`). Figures name their run; all are schematic un
 | R1 | calibration cannot pull the rail down | `retain` at every corner: rail at VTGT before each canary write (plot in the README), retention and rail_margin rows | open: retain prints settle_err_mv, the largest |VDDR - VTGT| at a calibration canary write: 1.0 and 1.7 mV at tt, 4.7 mV at ss (runs r7base, n_tt1, n_ss of the README, no mismatch; outside CI); the code step at ss takes 2.15 us (crossings record) |
 | R2 | regulator stability against speed | phase_margin row (10 nA first, 100 nA, 1 uA); startup row | closed: both rows met at every corner in CI (phase margin 96.9 to 102.5 deg, lower of BOOST off and on, the array and canaries as load; start-up 1.41 to 3.54 us; schematic) |
 | R3 | entry undershoot | `retain` prints entry_undershoot_mv at every corner; the project's row entry_undershoot (at most 10 mV) | open: retain prints entry_undershoot_mv: 5.6 and 5.3 mV at tt, 4.2 mV at ss (runs of the README, no mismatch, outside CI); the entry bench 4.3 to 5.8 mV over the crossings; the mismatch samples of the project's row are not run |
-| R4 | canary too slow for a 10 us dwell | `tile` bench at ss 0 C and ff 70 C (dwell rail against static rail); model_agreement | not built: the tile bench and the model |
-| R5 | detector kickback flips the canary | tile with its detector strobing 20 times at the hold rail; standby over 5 strobes with no code raise | open: the canary block's own bench `canary_kick`; the 5-strobe standby run is not built |
+| R4 | canary too slow for a 10 us dwell | `tile` bench at ss 0 C and ff 70 C (dwell rail against static rail); model_agreement | open: the tile bench gives each tile's failure rail under a 10 us dwell at every corner in CI (tile_rail_extracted met); the model's canary fit comes from the dwell staircase (bench model); the canary's tracking of the DRV is L1's, open |
+| R5 | detector kickback flips the canary | tile with its detector strobing 20 times at the hold rail; standby over 5 strobes with no code raise | open: the canary block's own bench `canary_kick` (20 strobes at the hold rail: no flip, first cut, docs/canary.md); the standby bench at tt (run s3_standby): no code raise over five strobes at G = 1; the other corners not run |
 | R6 | stale canary after calibration | `logic` bench case; `retain` prints hold_code after entry equal to stop + G | closed in the logic: the logic bench (`benches/logic_tb.sv` against the reference `benches/logic_ref.sv`, in CI as bench `logic`) checks a canary write at the hold after every calibration (cases cal_down, cal_up, standby_nominal) and before every standby strobe; the planted logic fault (the hold's rewrite dropped) is caught by it; whole circuit: retain prints hold_code = stop + G at tt and ss (runs of the README, no mismatch, outside CI) |
 | R7 | unsafe or endless error exits | `logic` bench cases; one whole-circuit run with a detector held failed, outside CI | closed in the logic: logic bench cases cal_stop_at_0 and cal_no_fail (no failure down to code 0: CAL_ERR, switch on, uncalibrated), cal_fail_at_31 (CAL_ERR), cal_hold_above_31_down and _up (CAL_ERR), standby_alarm (c failing at 31 in standby: switch on, ALARM); the whole-circuit run with a detector held failed is not run |
-| R8 | simulation time | CPU-minutes of one `retain` run at tt and CI wall time in the README | open: the README gives each bench's CPU-minutes and CI's wall time; one retain run costs about 16 CPU-minutes with no mismatch and over 30 with it, against 4, so retain runs outside CI (L5) |
-| R9 | model against transistors | model_agreement row | not built: the model |
+| R8 | simulation time | CPU-minutes of one `retain` run at tt and CI wall time in the README | open: the README gives each bench's CPU-minutes and CI's wall time (2,291 s on 8 loaded cores, 155 CPU-minutes, commit ce13d3f); one retain run costs about 17 CPU-minutes with mismatch against 4, so retain runs outside CI (L5) |
+| R9 | model against transistors | model_agreement row | open: the model bench (CI, commit ce13d3f) fits the canary rails from the dwell staircase of the same instance and the taps and regulator offset measured there; agree_mv 0.85 / 0.60 mV at tt, 19.55 mV at ss seed 2, 0.07 / 0.49 mV at sf; five runs (ss seed 1, ff, fs) ended in errors of the canary staircase; model_agreement in `signoff/pending` |
 | R10 | one canary, one stored value, corners, seeds | rail_margin at 5 corners x 2 seeds; spread table in the datasheet | open |
 
 ## Second review of the plan
@@ -27,7 +27,7 @@ them was simulated by that review; the column "run" names what this project ran.
 
 | ID | case | what was done | state |
 |---|---|---|---|
-| S1 | The rail-margin budget's lower bound 40 - 20G accepts, at G = 3, a canary that fails 20 mV below the worst DRV; calibration then protects only at its own temperature, and warming can leave the held rail below DRV while the canary still passes. | The plan's rule becomes: the spread (canary c's dwell failure rail minus the worst DRV) is at least 40 mV at every G (one code plus the 20 mV margin), with the upper bound 150 - 20G. c and G for the datasheet are chosen by the model's `make cg` under this rule. | not built: the model and its c, G sweep |
+| S1 | The rail-margin budget's lower bound 40 - 20G accepts, at G = 3, a canary that fails 20 mV below the worst DRV; calibration then protects only at its own temperature, and warming can leave the held rail below DRV while the canary still passes. | The plan's rule becomes: the spread (canary c's dwell failure rail minus the worst DRV) is at least 40 mV at every G (one code plus the 20 mV margin), with the upper bound 150 - 20G. c and G for the datasheet are chosen by the model's `make cg` under this rule. | built, and no pair fits: `make cg` (docs/cg.md, generated from CI's model runs; model) finds no c and G whose margin lies in 20 to 150 mV at every run that ended (tt, ss seed 2, sf); the least miss is c = 0, G = 0 (21.3 mV outside the window); the ff and fs runs ended in errors and the spread table puts every category under the DRV there (L1) |
 | S2 | While VDDR is above VTGT the OTA holds VG at ground; at standby entry VG must then slew about 0.3 V while IMIN keeps discharging the rail: about 40 mV of undershoot. | The pass stage clamps VG near its regulating level while the rail is above the target (a replica of the follower, see the regulator's notes); `retain` prints entry_undershoot_mv and the project's own row entry_undershoot holds it to 10 mV. | open: the entry bench shows 4.3 to 5.7 mV at the five corners (9.9 mV in one mismatch sample); the row is in retain's configuration, outside CI |
 | S3 | A short SLEEP-low pulse between CLK_AO edges turns the switch on without ctrl seeing it; when SLEEP returns high there is no new entry, no bleed and no BOOST, and the rail collapses below the hold. | ctrl latches SLEEP low asynchronously (`wake_q`, set by SLEEP low in standby) and keeps the switch on and the bleed off until the FSM has acknowledged it in ACTIVE; a later SLEEP high runs the whole entry (bleed, BOOST, rewrite). | closed in the logic: logic bench case sleep_pulse (a SLEEP-low pulse between CLK_AO edges in standby wakes the part and a later SLEEP high runs the whole entry) and sleep_during_cal |
 | S4 | BOOST raises the OTA's gm tenfold but leaves Cc and IMIN, so the boosted loop can fall well below 45 degrees; `pm` named no BOOST state. | `pm` runs every load with BOOST off and on and prints the lower phase margin as pm_deg (both as pm_nom_deg and pm_boost_deg). Raising the follower's current under BOOST, as suggested, made the rail jump 14 mV when BOOST dropped; a zero resistor in series with Cc was used instead (37 deg to 89 deg boosted at tt, 10 nA, with an estimated load; see the design notes). | closed: the phase_margin row is met at every corner in CI with the array and canaries as the load |
