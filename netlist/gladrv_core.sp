@@ -9,8 +9,10 @@
 * through kit buffers (n_i), and drives n_o, each into a kit buffer, so every block is driven by
 * transistors with real edges. Every logic output is inactive at 0: switch off (sw_n comes from a kit inverter), no
 * bleed, precharge on, word lines low, no canary write (cwr_n from a kit inverter).
-* The precharge line passes a kit delay cell so that the precharge returns only after the sense
-* amplifiers, fired at the same falling CLK edge, have latched.
+* The precharge line passes a kit delay cell, meant to let the precharge return only after the sense
+* amplifiers, fired at the same falling CLK edge, have latched. It is too short: sae (one buf_2 into 16
+* SAs) rises in about 1.5 ns against the cell's 0.6 ns, and with mismatch whole columns read wrong
+* (design notes, "reads came back wrong column by column"; the fix is on branch readpath-precharge).
 
 * ---- logic inputs ----
 * Host pins: the logic reads the pin itself; its first gate's input capacitance is an estimate, 2 fF (a kit buf_1's A pin is
@@ -108,7 +110,8 @@ xob_wl2 wl2_o vss vss vdd vdd wl2 sky130_fd_sc_hd__buf_2
 xob_wl1 wl1_o vss vss vdd vdd wl1 sky130_fd_sc_hd__buf_2
 xob_wl0 wl0_o vss vss vdd vdd wl0 sky130_fd_sc_hd__buf_2
 xob_pre_n pre_n_o vss vss vdd vdd pre_n_d sky130_fd_sc_hd__buf_2
-* delay cell: the precharge returns after the sense amplifiers have latched
+* delay cell, meant to make the precharge return after the sense amplifiers have latched (too short; see
+* the header)
 xdly_pre_n pre_n_d vss vss vdd vdd pre_n sky130_fd_sc_hd__dlygate4sd3_1
 xob_sae sae_o vss vss vdd vdd sae sky130_fd_sc_hd__buf_2
 xob_wen wen_o vss vss vdd vdd wen sky130_fd_sc_hd__buf_2

@@ -55,7 +55,8 @@ bitcell, precharge, write_driver, sense_amp, wl_driver; bench, corner and sample
   seconds at tt; KLU and a 5 ns step limit give the same counts in about 45 s (delays move by ~0.15 ns).
 - **Timing assumption for memctl.** The array needs one cycle with pre_n low between accesses: after a
   write or read one bitline sits at 0 V, and pre_n only falls at the edge that ends the access.
-  `array_rw` runs access, precharge, access, ...
+  `array_rw` runs access, precharge, access, ... (array_rw's own timing, not memctl's: memctl closes
+  the word line, fires sae and returns the precharge at one falling edge; see the next item)
 - **With mismatch, reads came back wrong column by column: the precharge returned before the sense
   amplifiers had decided.** The whole circuit with mismatch (retain, tt, seed 1, run st_mm; schematic,
   tile extracted) read columns 3, 8 and 14 as 1 and column 1 as 0 in most rows, whatever they held
