@@ -87,7 +87,7 @@ seconds in CI's run (a machine loaded with other work, which inflates them), and
 | standby | about 33 a transient, two a corner (s3_standby) | 10 for its rows | outside CI |
 
 CI's run of commit ce13d3f on a clean clone with an empty HOME (`.ci/run`; the commits after it change
-documents and the open items' wording only) took 2,291 s of wall time on 8 cores shared with other work,
+documents, comments and the open items' wording only) took 2,291 s of wall time on 8 cores shared with other work,
 and 155 CPU-minutes (user and system time of the whole run, GNU time): within CI's 200. It ended
 SIGNOFF PASS for `signoff/canary_tile.toml` (its layout fault caught by LVS) and SIGNOFF OPEN for
 `signoff/gladrv.toml` (three planted faults caught: the header's gate on vss and the header's finger
