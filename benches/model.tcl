@@ -69,8 +69,6 @@ for {set i 0} {$i <= 17} {incr i} { lappend snm_rails [format %.3f [expr {0.12 +
 # coarse step and its first failing one.
 set t_step 20e-6
 set t_first 5e-6
-# every run of the canary process starts with the rails at v_start and each canary holding a 1 there
-set v_start 0.82
 set t_write 6e-6
 set t_strobe 18e-6
 set coarse_over 0.030
@@ -92,10 +90,10 @@ proc env {name {default ""}} {
 # ---- the staircases' waveforms ----
 
 # A PWL list (time value ...) for a staircase: rails, one a step, each from t_first + k t_step; the
-# rail moves to a step's value in 0.5 us, the first step's from v_start, where every run starts.
+# rail moves to a step's value in 0.5 us. The first value holds from time zero.
 proc stair_pwl {rails} {
-    global t_first t_step v_start
-    set p "0 $v_start [format %.9g [expr {$t_first - 0.5e-6}]] $v_start [format %.9g $t_first] [lindex $rails 0]"
+    global t_first t_step
+    set p "0 [lindex $rails 0]"
     for {set k 1} {$k < [llength $rails]} {incr k} {
         set t0 [expr {$t_first + $k * $t_step}]
         append p " [format %.9g $t0] [lindex $rails [expr {$k - 1}]] [format %.9g [expr {$t0 + 0.5e-6}]] [lindex $rails $k]"
@@ -457,7 +455,7 @@ puts $f "vvdd vdd 0 pwl(0 0 0.5u $vdd)\nvvref vref_s 0 pwl(0 0 0.5u $vref)\nrvre
 puts $f "* each tile's rail forced by the bench through 0.1 Ohm; first run: 0.82 V, from 1 ms a fall of 20 mV/s"
 puts $f "* to 0.12 V (the later runs alter these waveforms)"
 for {set c 0} {$c < 4} {incr c} {
-    puts $f "vforce_c$c vf_c$c 0 pwl(0 $v_start 1m $v_start 35.001 0.12)\nrforce_c$c vf_c$c vddr_c$c 0.1"
+    puts $f "vforce_c$c vf_c$c 0 pwl(0 0.82 1m 0.82 35.001 0.12)\nrforce_c$c vf_c$c vddr_c$c 0.1"
 }
 puts $f "* the logic's outputs at the inputs of its kit buffers: all at their standby level (0: switch off,"
 puts $f "* bleed off, code 0, precharge on, word lines low), but the canary write and the strobe (BOOST, high"
@@ -469,10 +467,10 @@ foreach o $logic_outs {
 }
 puts $f "* host pins held low through 1 kOhm"
 foreach p $host_pins { puts $f "rh_$p $p 0 1k" }
-puts $f "* every run starts with the rails at $v_start V and each canary holding a 1 there (uic): the slow fall needs"
-puts $f "* no write (backward Euler at this charge tolerance found no step for the kit buffer's edge, fs), and"
-puts $f "* each staircase step writes its own"
-for {set c 0} {$c < 4} {incr c} { puts $f ".ic v(xcan_q$c)=$v_start v(xcan_qb$c)=0" }
+puts $f "* every canary starts leaning to a 1 (q 150 mV over qb, under every rail of the runs; each run starts"
+puts $f "* from these values, uic) and regenerates to it: the slow fall needs no write (backward Euler at this"
+puts $f "* charge tolerance found no step for the kit buffer's edge, fs), and each staircase step writes its own"
+for {set c 0} {$c < 4} {incr c} { puts $f ".ic v(xcan_q$c)=0.15 v(xcan_qb$c)=0" }
 set svecs ""
 for {set c 0} {$c < 4} {incr c} { append svecs " v(vddr_c$c) v(xcan_q$c) v(xcan_qb$c)" }
 set tvecs " v(cwr) v(strobe)"
