@@ -1,11 +1,14 @@
 array_rw: write and read back the 16x16 array with its periphery (schematic)
 * What it measures: a checkerboard is written into rows 0 and 1 and its inverse into rows 2 and 3,
-* then the four rows are read back, with the timing the memory controller gives at CLK = 10 MHz:
-* at a rising edge pre_n goes high, the row's wlin goes high and, for a write, wen goes high with d
-* valid (d changes at the falling edge before); at the falling edge sae rises for a read; at the
-* next rising edge sae, wlin and wen fall and pre_n goes low. Every access is followed by one
-* precharge cycle (pre_n low). dout is sampled 5 ns after the edge that ends a read and again
-* 90 ns later (held by the SA's output latch).
+* then the four rows are read back, each once, at CLK = 10 MHz with an idealised timing: at a rising
+* edge pre_n goes high, the row's wlin goes high and, for a write, wen goes high with d valid (d
+* changes at the falling edge before); at the falling edge sae rises for a read; at the next rising
+* edge sae, wlin and wen fall and pre_n goes low. Every access is followed by one precharge cycle
+* (pre_n low). This is not rtl/memctl.sv's timing, which closes the word line and returns the
+* precharge at the falling edge that fires sae, through the top level's kit buffers and delay cell:
+* benches/array_reread.sp runs that, with rows read again and again (design notes, Array).
+* dout is sampled 5 ns after the edge that ends a read and again 90 ns later (held by the SA's output
+* latch).
 * Cells of rows 0..3 start (.ic) in the inverse of what is written, so each write must flip its
 * cell; rows 4..15 start in a checkerboard and must keep it (no disturb).
 * Sources: logic inputs are PWL with 1 ns edges through 1 kOhm; VDDR = VDD through 10 Ohm.

@@ -1,7 +1,8 @@
 * column: one bitline pair of the 16x16 array, 16 bitcells with their precharge, write driver
 * and StrongARM sense amplifier. Leaf cells come from cells/ (supplied by the sign-off tool).
 *   wl0..wl15  word lines, from the array's wl_drivers (xb<r> sits on wl<r>)
-*   pre_n      precharge and equaliser on while low (standby and the cycle between accesses)
+*   pre_n      precharge and equaliser on while low (standby and the cycle between accesses); the
+*              precharge leaf holds its turn-on off 2 to 7 ns, so the sense amplifiers latch first
 *   sae        sense-amplifier enable: reset while low, evaluates on the rising edge
 *   wen, d     write enable and data: d=1 pulls blb low (q=1), d=0 pulls bl low (q=0)
 *   dout       sensed data, 1 for a stored 1 (bl > blb); held from one sae rise to the next
@@ -25,7 +26,7 @@ xb12 bl blb wl12 vddr vss bitcell
 xb13 bl blb wl13 vddr vss bitcell
 xb14 bl blb wl14 vddr vss bitcell
 xb15 bl blb wl15 vddr vss bitcell
-xpc bl blb pre_n vddr precharge
+xpc bl blb pre_n vddr vdd vss precharge
 xwd bl blb d wen vdd vss write_driver
 xsa bl blb sae dout vdd vss sense_amp
 * Bitline wire capacitance: an ESTIMATE, not extracted. 16 cells at about 2 um pitch along the

@@ -86,6 +86,7 @@ bitcell, precharge, write_driver, sense_amp, wl_driver; bench, corner and sample
   sa_slack_ns (worst sample) tt 4.29 / 0.65 / 3.71, ss 7.03 / 0.92 / 6.21, ff 2.36 / 0.49 / 1.94, sf
   5.60 / 0.81 / 4.91, fs 3.30 / 0.55 / 2.80; read_margin_mv 1480, 1379, 1587, 1318, 1645 (1452 at tt
   before); VDDR's droop when the precharge returns 114, 100, 170, 102, 128 mV (182 at tt before).
+  At the crossings ff 1.62 V 70 C and ff 1.98 V 0 C (2 samples): 0 errors, sa_slack_ns 3.04 and 2.06.
   `array_rw`, 2 samples a corner: 0 errors. The hold-off's standby current from vdd, 16 columns: 0.008 nA
   at tt, 0.12 nA at ff 70 C (one leaf, scratch deck). The word line is below 10 % of vdd within 0.1 ns
   of sae's 10 % rise (wl_sae_ns), so the kickback above (kick_mv 730 to 850 here) reaches no cell.
