@@ -62,11 +62,13 @@ sim: all
 retain: all
 	@set -e; for c in tt ss ff sf fs; do signoff sim benches/retain.toml retain --corner $$c --samples 0; done
 
-# retain with the rows' mismatch samples (seeds 1 and 2) at every corner, both patterns at tt: the
+# retain with the rows' mismatch samples (seeds 1 and 2) at every corner, both patterns at tt only (the
+# inverse row is at tt; elsewhere --at pattern=0 keeps the sign-off tool from running it too): the
 # twelve runs of the retain rows, about 17 CPU-minutes each (outside CI; their figures are recorded in
 # the README with the run)
 retain-rows: all
-	@set -e; for c in tt ss ff sf fs; do signoff sim benches/retain.toml retain --corner $$c; done
+	signoff sim benches/retain.toml retain --corner tt
+	@set -e; for c in ss ff sf fs; do signoff sim benches/retain.toml retain --corner $$c --at pattern=0; done
 
 # the model's choice of c and G over the corners and seeds (docs/cg.md): the parameters that the model
 # bench fitted in each run folder of CI's sign-off run (or of CG_RUNS), then the model at every c and G

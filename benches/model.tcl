@@ -13,21 +13,25 @@
 #   2. can.sp: the canaries of this instance. The whole circuit's text up to the array, which comes last
 #      and is left out; the canary bank written out in place of its instance (its tiles and detectors in
 #      the bank's order, so the same mismatch draws), each tile on a rail of its own forced by a bench
-#      source, so that the four categories step down at once; the logic replaced by sources at the
-#      inputs of its kit output buffers (CWR and STROBE drive the bank through the same kit buffers as
-#      in the calibration). Three runs in one process: a slow fall of the rails (each category's static
-#      failure rail, a range); a dwell staircase on 20 mV steps from 10 mV over it to 70 mV under it;
-#      and one on the three 5 mV steps between each category's last passing and first failing 20 mV
-#      steps. The staircases run at a charge tolerance of 1e-16 C (below). Each step is calibration's
-#      own: the rail set, the canaries written through CWR for 1 us, a 10 us dwell, STROBE 12 us after
-#      the write, the detector's output read before the strobe ends. A category's failure rail: midway
-#      between its last passing and first failing 5 mV steps. Also the string's taps (VTGT of each code)
-#      and the VCTRL taps. a and b: the line through the four failure rails against their VCTRL (the
-#      reference's equation 3).
+#      source, so that the four categories step at once; the logic replaced by sources at the inputs of
+#      its kit output buffers (CWR and STROBE drive the bank through the same kit buffers as in the
+#      calibration). One process: a slow fall of the rails from the code range's top (each category's
+#      static failure rail, a range), then dwell staircases, run after run, each planned by this script
+#      (shell tclsh benches/model.tcl stair) from the reads so far (model/fit.tcl, fit::stair_next):
+#      coarse 20 mV steps from 10 mV under a category's static rail, on down or up until its failure is
+#      bracketed or the code range (VTGT of codes 0 and 31, 0.2 to 0.82 V at vref 0.9 V) is left, then
+#      the three 5 mV steps between its last passing and first failing coarse steps. Each step is
+#      calibration's own: the rail set, the canaries written through CWR for 1 us, a 10 us dwell, STROBE
+#      12 us after the write, the detector's output read before the strobe ends. A category's failure
+#      rail: midway between its last passing and first failing steps; a category that passes down to
+#      code 0's rail, or fails at code 31's already, is out of the code range, said so, and left out of
+#      the line. Also the string's taps (VTGT of each code) and the VCTRL taps. a and b: the line through
+#      the failure rails in range against their VCTRL (the reference's equation 3); where category c
+#      alone fails in range, a = 0 and b its rail.
 #   3. cal.sp: the transistors' calibration: the whole circuit with the logic co-simulated (Icarus in
 #      d_cosim) from a supply ramp, reset, CAL, the search from CODE0 (the code whose tap is the first
 #      above category c's failure rail), the hold; the run stops where CAL_DONE rises. The array is the
-#      rail's load; the charge tolerance is the staircases'. rail_mv: the rail at the hold code, after the hold's canary write and before the
+#      rail's load. rail_mv: the rail at the hold code, after the hold's canary write and before the
 #      part returns to full rail.
 #   4. the model (model/*.sv, compiled into the run folder by Icarus), fed the fitted parameters by
 #      plusargs: the worst DRV of 256 bits, category c's failure rail a VCTRL_c + b, ctrl's search from
@@ -37,18 +41,23 @@
 # "Same instance": processes 2 and 3 print the delvto of every MOS of the four tiles and detectors; the
 # run fails unless they are equal, device by device.
 #
-# Cost (tt, seeds 1 and 2, schematic, under a loaded machine): snm 34 s, can 158 to 170 s, cal 380 to
-# 387 s, the script about 6 s: about 9.7 CPU-minutes a run. The charge tolerance is most of it: the
-# calibration took 168 s at ngspice's default (and its staircase read canaries wrongly there).
+# Cost (tt, seed 1, schematic, tile extracted, on a machine shared with five to eight other ngspice
+# processes): snm 30 s, can 150 s (the slow fall and two staircase runs of three steps), cal 307 s, the
+# script 5 s: 8.2 CPU-minutes a run (CI's run of commit ce13d3f: 9.8). The canaries' charge tolerance is
+# most of it: the calibration took 168 s at ngspice's default (and its staircase read canaries wrongly
+# there), but even the start from uic at the default went to false states (fs seed 1 in the canary
+# process, ff seed 1 in the calibration), so every process runs at 1e-16 C from time zero.
 #
 # Prints agree_mv (|model_rail - rail|), model_rail_mv, rail_mv, k, mu0_mv, sigma0_mv, canary_a,
 # canary_b_mv, stop_code and model_stop_code (the code of the last strobe), hold_code and
 # model_hold_code, and beside them v0_mv, the fits' details, each category's static and dwell failure
-# rail and its residual from the line, drv256_mv (the model's worst DRV of the array), the regulator's
-# offset and the CPU seconds of each process. Fails (exit 1, with the reason) on any ngspice or
-# co-simulation error in a log, a missing event, measure or end marker, a sweep with too few points, a
-# canary that fails at its first step, does not fail, or passes again, draws that differ, and a
-# calibration that ends in CAL_ERR or does not end.
+# rail and its residual from the line (or a line saying that it lies out of the code range),
+# canary_points (the categories on the line), stair_runs, drv256_mv (the model's worst DRV of the
+# array), the regulator's offset and the CPU seconds of each process. Fails (exit 1, with the reason)
+# on any ngspice or co-simulation error in a log, a missing event, measure or end marker, a sweep with
+# too few points, a canary that passes again below its failure, a staircase not ended within its runs,
+# category c out of the code range (no calibration to compare), draws that differ, and a calibration
+# that ends in CAL_ERR or does not end.
 #
 # Parameters: the category c and guard G below (the datasheet's choice, as retain's).
 
@@ -64,18 +73,31 @@ for {set i 0} {$i <= 17} {incr i} { lappend snm_rails [format %.3f [expr {0.12 +
 # the staircases: a step is t_step long from t_first + k t_step, timed as a code of ctrl's search (its
 # code changes at EVAL, then BLEED and SETTLE, 6 cycles, then WRITE, DWELL, STROBE, EVAL: 20 cycles of
 # 1 us): the rails move in 0.5 us, CWR is high from 6 to 7 us, STROBE from 18 to 19 us (12 us after the
-# write's rising edge), the detectors are read at 18.9 us. Coarse: 20 mV steps from 30 mV over a
-# category's static rail down to 70 mV under it; fine: the three 5 mV steps between its last passing
-# coarse step and its first failing one.
+# write's rising edge), the detectors are read at 18.9 us. Every run starts with the rails at v_start,
+# the top of the code range, and each canary holding a 1 there. Coarse: runs of 20 mV steps, coarse_n
+# in the first, from coarse_over off a category's static rail down (the code range's top where the slow
+# fall found none), coarse_ext in each next one, on down, or up where the first step failed, until the
+# category's failure is bracketed or the code range (VTGT of codes 0 to 31) is left; fine: the three
+# 5 mV steps between its last passing coarse step and its first failing one (model/fit.tcl,
+# fit::stair_next). At most stair_runs runs. The first run's three steps, 10, 30 and 50 mV under the
+# static rail, bracket every category of the CI run of commit ce13d3f that ended (tt, ss seed 2, sf:
+# the dwell rail 17.5 to 42.5 mV under the static one); at ff 70 C it lies 50 to 70 mV under it, at
+# fs 0 C 40 to 80 mV (a second coarse run). A static rail lies over the dwell rail (the static fall
+# holds the 1 wherever it is still a state), so a first step over the failure is the exception, and
+# costs a run. The later runs' coarse_ext steps keep the runs few where a first run misses by far (a
+# start that had lost its 1 took 8 runs of 3 steps and did not bracket, fs).
 set t_step 20e-6
 set t_first 5e-6
 set t_write 6e-6
 set t_strobe 18e-6
-set coarse_over 0.030
-set coarse_steps 6
+set coarse_over -0.010
+set coarse_n 3
+set coarse_ext 6
 set coarse_dv 0.020
 set fine_dv 0.005
-set fine_steps 3
+set stair_runs 12
+# the transients' step limit, ns (staircases and calibration alike)
+set tmax_ns 300
 
 proc fail {msg} {
     puts "model: $msg"
@@ -90,10 +112,10 @@ proc env {name {default ""}} {
 # ---- the staircases' waveforms ----
 
 # A PWL list (time value ...) for a staircase: rails, one a step, each from t_first + k t_step; the
-# rail moves to a step's value in 0.5 us. The first value holds from time zero.
-proc stair_pwl {rails} {
+# rail moves to a step's value in 0.5 us, the first step's from v_start, where every run starts.
+proc stair_pwl {rails v_start} {
     global t_first t_step
-    set p "0 [lindex $rails 0]"
+    set p "0 $v_start [format %.9g [expr {$t_first - 0.5e-6}]] $v_start [format %.9g $t_first] [lindex $rails 0]"
     for {set k 1} {$k < [llength $rails]} {incr k} {
         set t0 [expr {$t_first + $k * $t_step}]
         append p " [format %.9g $t0] [lindex $rails [expr {$k - 1}]] [format %.9g [expr {$t0 + 0.5e-6}]] [lindex $rails $k]"
@@ -178,79 +200,149 @@ proc stair_reads {t rails_by_cat} {
     }
     return $out
 }
-proc read_plan {path} {
-    if {![file exists $path]} { error "no $path" }
+# The staircases' record, stair_log.txt: a line a step whose read counts, "run category kind rail read"
+# (kind coarse or fine). Returns, for each category, {coarse fine}: its lists of {rail read}.
+proc stair_log {path} {
+    set out [lrepeat 4 {{} {}}]
+    if {![file exists $path]} { return $out }
     set f [open $path r]
-    set p [split [string trim [read $f]] \n]
+    set lines [split [string trim [read $f]] \n]
     close $f
-    if {[llength $p] != 4} { error "$path: [llength $p] categories" }
-    return $p
+    foreach line $lines {
+        if {[llength $line] != 5} { error "$path: garbled line '$line'" }
+        lassign $line run c kind rail rd
+        if {$c ni {0 1 2 3} || $kind ni {coarse fine}} { error "$path: garbled line '$line'" }
+        set k [expr {$kind eq "coarse" ? 0 : 1}]
+        set e [lindex $out $c]
+        lset e $k [concat [lindex $e $k] [list [list $rail $rd]]]
+        lset out $c $e
+    }
+    return $out
+}
+# Each category's state from its record (fit::stair_next): a list of {state value}, one a category.
+proc stair_states {log starts lo hi} {
+    global coarse_n coarse_ext coarse_dv fine_dv
+    set out {}
+    foreach e $log s $starts c {0 1 2 3} {
+        if {[catch {fit::stair_next [lindex $e 0] [lindex $e 1] $lo $hi $s $coarse_n $coarse_dv $fine_dv $coarse_ext} st]} {
+            error "category $c's staircase: $st"
+        }
+        lappend out $st
+    }
+    return $out
+}
+# The code range: VTGT of codes 0 and 31 on the nominal string, vref (code + 10) / 45.
+proc code_range {vref} {
+    return [list [expr {$vref * 10 / 45.0}] [expr {$vref * 41 / 45.0}]]
+}
+# Each category's first coarse step: coarse_over off its static rail, or the code range's top where it held
+# no 1 at the slow fall's start ("none").
+proc stair_starts {stat hi} {
+    global coarse_over
+    return [lmap s $stat {expr {$s eq "none" ? $hi : $s + $coarse_over}}]
+}
+# A category's static rail in the slow fall (table t): the last rail, from 10 us on, at which its q - qb
+# is at least half the rail (a collapsed canary can keep 50 to 90 mV, ss 0 C); the fall's last rail
+# where it never fails; "" where it holds no 1 at the start.
+proc static_rail {t c} {
+    set last ""
+    foreach x [fit::col $t time] v [fit::col $t v(vddr_c$c)] a [fit::col $t v(xcan_q$c)] b [fit::col $t v(xcan_qb$c)] {
+        if {$x < 10e-6} continue
+        if {$a - $b < 0.5 * $v} { return $last }
+        set last $v
+    }
+    return $last
 }
 
-# ---- helpers that the canary process calls between its runs (shell tclsh benches/model.tcl MODE) ----
-# coarse: from static.txt (the slow fall), each category's static rail (the last rail at which its q - qb
-# is at least half the rail: a collapsed canary can keep 50 to 90 mV, ss 0 C) and its coarse steps;
-# fine: from coarse.txt, each category's last passing coarse step and its fine steps. Each writes
-# MODE.raw (the rails' and the pulses' PWL vectors and the run's end, for `alter`) and MODE_plan.txt
-# (a category's steps a line). An error is printed as such into the process's log, which fails the run.
+# ---- the helper that the canary process calls after its slow fall and after each staircase run
+# (shell tclsh benches/model.tcl stair) ----
+# Its first call reads static.txt (the slow fall) and writes static_rails.txt, each category's static
+# rail ("none" where it held no 1 at the fall's start). Each later call reads the last run's stair.txt
+# against that run's plan (stair_plan.txt), adds the reads to stair_log.txt and keeps the table as
+# stair_<run>.txt. Then each category's next steps (fit::stair_next): stair.raw holds, for `alter`, the
+# rails' and the pulses' PWL vectors of the next run, its end and more = 1; or more = 0 where every
+# category is bracketed or out of the code range. A category with no step left in a run holds its last
+# rail (v_start where it has none); those reads are not used. An error is printed as such into the
+# process's log, which fails the run, and ends the loop (more = 0).
 set mode [lindex $argv 0]
-if {$mode in {coarse fine}} {
+if {$mode eq "stair"} {
     if {[catch {
         set vdd [env SIGNOFF_VDD]
-        set plan {}
-        if {$mode eq "coarse"} {
+        lassign [code_range [env SIGNOFF_VREF]] lo hi
+        set v_start $hi
+        file delete stair.raw
+        if {![file exists static_rails.txt]} {
             set t [fit::read_table static.txt]
-            set tm [fit::col $t time]
             set stat {}
             for {set c 0} {$c < 4} {incr c} {
-                set r ""
-                set held 0
-                foreach x $tm v [fit::col $t v(vddr_c$c)] a [fit::col $t v(xcan_q$c)] b [fit::col $t v(xcan_qb$c)] {
-                    if {$x < 10e-6} continue
-                    if {$a - $b >= 0.5 * $v} { set held 1; set last $v; continue }
-                    if {!$held} { error "category $c does not hold its written 1" }
-                    set r $last
-                    break
-                }
-                if {$r eq ""} { error "category $c never failed in the slow fall down to [lindex [fit::col $t v(vddr_c$c)] end] V" }
-                lappend stat $r
-                set s {}
-                for {set k 0} {$k < $coarse_steps} {incr k} { lappend s [format %.4f [expr {$r + $coarse_over - $k * $coarse_dv}]] }
-                lappend plan $s
+                set r [static_rail $t $c]
+                lappend stat [expr {$r eq "" ? "none" : [format %.4f $r]}]
             }
             set f [open static_rails.txt w]
             puts $f $stat
             close $f
+            set run 0
         } else {
-            set cplan [read_plan coarse_plan.txt]
-            set reads [stair_reads [fit::read_table coarse.txt] $cplan]
-            for {set c 0} {$c < 4} {incr c} {
-                set rd [lindex $reads $c]
-                # fails at the first step, never fails, or passes again below its failure: an error
-                if {[catch {fit::stair_rail [lindex $cplan $c] $rd} why]} { error "category $c's coarse steps: $why" }
-                set k [lsearch -exact $rd 1]
-                set p [lindex $cplan $c [expr {$k - 1}]]
-                set s {}
-                for {set i 1} {$i <= $fine_steps} {incr i} { lappend s [format %.4f [expr {$p - $i * $fine_dv}]] }
-                lappend plan $s
+            set f [open static_rails.txt r]
+            set stat [string trim [read $f]]
+            close $f
+            set f [open stair_plan.txt r]
+            set plan [split [string trim [read $f]] \n]
+            close $f
+            set run [lindex $plan 0]
+            set plan [lrange $plan 1 end]
+            if {[llength $plan] != 4} { error "stair_plan.txt: [llength $plan] categories" }
+            set reads [stair_reads [fit::read_table stair.txt] [lmap p $plan {lindex $p 1}]]
+            set f [open stair_log.txt a]
+            foreach p $plan rd $reads c {0 1 2 3} {
+                lassign $p kind rails used
+                for {set i 0} {$i < $used} {incr i} { puts $f "$run $c $kind [lindex $rails $i] [lindex $rd $i]" }
             }
+            close $f
+            file rename -force stair.txt stair_$run.txt
         }
-        set n [llength [lindex $plan 0]]
-        set tend [expr {$t_first + $n * $t_step}]
-        set pw {}
-        foreach s $plan { lappend pw [stair_pwl $s] }
-        lappend pw [pulse_pwl $n $t_write [expr {$t_write + 1e-6}] $vdd] [pulse_pwl $n $t_strobe [expr {$t_strobe + 1e-6}] $vdd]
-        set len 0
-        foreach p $pw { set len [expr {max($len, [llength $p] / 2)}] }
-        set vecs {}
-        foreach name {rail0 rail1 rail2 rail3 cwr strobe} p $pw { lappend vecs $name [pwl_vector $p $len $tend] }
-        lappend vecs tend [lrepeat [expr {2 * $len}] [format %.9g $tend]]
-        write_raw $mode.raw $mode $vecs
-        set f [open ${mode}_plan.txt w]
-        foreach s $plan { puts $f $s }
-        close $f
+        set states [stair_states [stair_log stair_log.txt] [stair_starts $stat $hi] $lo $hi]
+        set n 0
+        foreach st $states {
+            if {[lindex $st 0] in {coarse fine}} { set n [expr {max($n, [llength [lindex $st 1]])}] }
+        }
+        if {$n == 0} {
+            write_raw stair.raw stair {more {0 0}}
+        } else {
+            incr run
+            if {$run > $stair_runs} { error "$stair_runs staircase runs, and not every category is bracketed: $states" }
+            set plan {}
+            set pw {}
+            foreach st $states {
+                lassign $st kind rails
+                if {$kind in {coarse fine}} {
+                    set used [llength $rails]
+                } else {
+                    set kind hold
+                    set rails {}
+                    set used 0
+                }
+                set last [expr {[llength $rails] ? [lindex $rails end] : [format %.4f $v_start]}]
+                while {[llength $rails] < $n} { lappend rails $last }
+                lappend plan [list $kind $rails $used]
+                lappend pw [stair_pwl $rails $v_start]
+            }
+            set tend [expr {$t_first + $n * $t_step}]
+            lappend pw [pulse_pwl $n $t_write [expr {$t_write + 1e-6}] $vdd] [pulse_pwl $n $t_strobe [expr {$t_strobe + 1e-6}] $vdd]
+            set len 0
+            foreach p $pw { set len [expr {max($len, [llength $p] / 2)}] }
+            set vecs {}
+            foreach name {rail0 rail1 rail2 rail3 cwr strobe} p $pw { lappend vecs $name [pwl_vector $p $len $tend] }
+            lappend vecs tend [lrepeat [expr {2 * $len}] [format %.9g $tend]] more [lrepeat [expr {2 * $len}] 1]
+            write_raw stair.raw stair $vecs
+            set f [open stair_plan.txt w]
+            puts $f $run
+            foreach p $plan { puts $f $p }
+            close $f
+        }
     } msg]} {
-        puts "Error: model $mode: $msg"
+        catch {write_raw stair.raw stair {more {0 0}}}
+        puts "Error: model stair: $msg"
         exit 1
     }
     exit 0
@@ -448,14 +540,17 @@ set sigma0 [dict get $drvp sigma0]
 set v0 [dict get $drvp v0]
 
 # ========================= 2. the canaries =========================
+# the code range (VTGT of codes 0 and 31 on the nominal string) and the rails' start, its top
+lassign [code_range $vref] range_lo range_hi
+set v_start [format %.4f $range_hi]
 set f [open can.sp w]
 puts $f "model can: each canary category's static range, then its dwell failure rail (20 mV, then 5 mV steps)"
 puts $f ".include circuit_can.sp"
 puts $f "vvdd vdd 0 pwl(0 0 0.5u $vdd)\nvvref vref_s 0 pwl(0 0 0.5u $vref)\nrvref vref_s vref 1k\ncvref vref 0 10p"
-puts $f "* each tile's rail forced by the bench through 0.1 Ohm; first run: 0.82 V, from 1 ms a fall of 20 mV/s"
-puts $f "* to 0.12 V (the later runs alter these waveforms)"
+puts $f "* each tile's rail forced by the bench through 0.1 Ohm; first run: $v_start V (the code range's top),"
+puts $f "* from 1 ms a fall of 20 mV/s to 0.12 V (the later runs alter these waveforms)"
 for {set c 0} {$c < 4} {incr c} {
-    puts $f "vforce_c$c vf_c$c 0 pwl(0 0.82 1m 0.82 35.001 0.12)\nrforce_c$c vf_c$c vddr_c$c 0.1"
+    puts $f "vforce_c$c vf_c$c 0 pwl(0 $v_start 1m $v_start 35.001 0.12)\nrforce_c$c vf_c$c vddr_c$c 0.1"
 }
 puts $f "* the logic's outputs at the inputs of its kit buffers: all at their standby level (0: switch off,"
 puts $f "* bleed off, code 0, precharge on, word lines low), but the canary write and the strobe (BOOST, high"
@@ -467,10 +562,11 @@ foreach o $logic_outs {
 }
 puts $f "* host pins held low through 1 kOhm"
 foreach p $host_pins { puts $f "rh_$p $p 0 1k" }
-puts $f "* every canary starts leaning to a 1 (q 150 mV over qb, under every rail of the runs; each run starts"
-puts $f "* from these values, uic) and regenerates to it: the slow fall needs no write (backward Euler at this"
-puts $f "* charge tolerance found no step for the kit buffer's edge, fs), and each staircase step writes its own"
-for {set c 0} {$c < 4} {incr c} { puts $f ".ic v(xcan_q$c)=0.15 v(xcan_qb$c)=0" }
+puts $f "* every run starts with the rails at $v_start V and each canary holding a 1 there (uic): the slow fall"
+puts $f "* needs no write (backward Euler at this charge tolerance found no step for the kit buffer's edge, fs),"
+puts $f "* and each staircase step writes its own. (With q at 150 mV over qb instead, category 0 settled to a 0"
+puts $f "* at ff and had not regenerated 10 us into the fall at ss, seed 1: the CI run of commit ce13d3f.)"
+for {set c 0} {$c < 4} {incr c} { puts $f ".ic v(xcan_q$c)=$v_start v(xcan_qb$c)=0" }
 set svecs ""
 for {set c 0} {$c < 4} {incr c} { append svecs " v(vddr_c$c) v(xcan_q$c) v(xcan_qb$c)" }
 set tvecs " v(cwr) v(strobe)"
@@ -478,33 +574,38 @@ set tapvecs ""
 for {set c 10} {$c <= 41} {incr c} { append tapvecs " v(xreg.xcore.t$c)" }
 append tapvecs " v(vctrl1) v(vctrl2) v(vctrl3)"
 for {set c 0} {$c < 4} {incr c} { append tvecs " v(vddr_c$c) v(fail$c) v(xcan_q$c) v(xcan_qb$c)" }
-puts $f "* the staircases' charge tolerance: a storage node holds about 1 fC, and at ngspice's default"
+puts $f "* the canaries' charge tolerance: a storage node holds about 1 fC, and at ngspice's default"
 puts $f "* chgtol (10 fC) the step control lets it go (design review L9): in this bench's coarse staircase (tt,"
 puts $f "* seed 1) the default read pass on canaries with q - qb of 5 to 16 mV and fail on one with 79 mV;"
 puts $f "* 1e-15 C still moved q - qb by 20 mV and one read; 1e-16 C read as the canary benches' 1e-17 C"
-puts $f "* (q - qb within 3 mV) at three quarters of its cost. abstol made no difference. The slow fall, a"
-puts $f "* range only, runs at the same charge tolerance (at the default a canary at 0 C held 140 mV under"
-puts $f "* its dwell failure in the slow fall, ss, seed 1)."
+puts $f "* (q - qb within 3 mV) at three quarters of its cost. abstol made no difference. It holds from time"
+puts $f "* zero, the start from uic too: at the default there, fs seed 1 started with category 3's qb at 1.66 V"
+puts $f "* over its 0.82 V rail and lost its 1 (the slow fall read no static rail), and the calibration's ramp"
+puts $f "* went to a false state at ff (cal.sp). The slow fall, a range only, runs at the same charge tolerance"
+puts $f "* (at the default a canary at 0 C held 140 mV under its dwell failure in the slow fall, ss, seed 1)."
 puts $f ".options klu gmin=1e-15 chgtol=1e-16"
 puts $f ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames"
-puts $f "* 1: the slow fall, backward Euler with steps of up to 0.5 s (10 mV)"
-puts $f "option method=gear maxord=1\nsave$svecs\ntran 1m 35 0 0.5 uic\nwrdata static.txt$svecs"
-foreach {run next} {coarse 2 fine 3} {
-    puts $f "* $next: the $run dwell staircase, the rails' and pulses' waveforms from benches/model.tcl $run;"
-    puts $f "* as the calibration's transient (cal.sp): trapezoidal, klu, gmin 1e-15 S, the same step limit"
-    puts $f "shell tclsh [file join $root benches model.tcl] $run\nload $run.raw"
-    for {set c 0} {$c < 4} {incr c} { puts $f "alter @vforce_c$c\[pwl\] = \[ \$&rail$c \]" }
-    puts $f "alter @vh_cwr_o\[pwl\] = \[ \$&cwr \]\nalter @vh_strobe_o\[pwl\] = \[ \$&strobe \]"
-    puts $f "let tstop = tend\[0\]\noption method=trap maxord=2\nsave$tvecs$tapvecs"
-    puts $f "tran 10n \$&tstop 0 300n uic\nwrdata $run.txt$tvecs"
-}
-puts $f "* the string's taps 10..41 (VTGT of codes 0..31) and the VCTRL taps, 10 us into the last run"
-for {set c 0} {$c < 32} {incr c} { puts $f "meas tran tap$c find v(xreg.xcore.t[expr {$c + 10}]) at=10u" }
-for {set i 1} {$i < 4} {incr i} { puts $f "meas tran vctrl$i find v(vctrl$i) at=10u" }
+puts $f "* 1: the slow fall, backward Euler with steps of up to 0.5 s (10 mV); its first step 1 ns (tstep 10 ns:"
+puts $f "* at tstep 1 ms its first step, 0.1 ms, the start took 605 rejected points and 800 accepted ones of 966, tt seed 1)"
+puts $f "option method=gear maxord=1\nsave$svecs$tapvecs\ntran 10n 35 0 0.5 uic\nwrdata static.txt$svecs"
+puts $f "* the string's taps 10..41 (VTGT of codes 0..31) and the VCTRL taps, at 0.4 ms with the rails at $v_start V"
+for {set c 0} {$c < 32} {incr c} { puts $f "meas tran tap$c find v(xreg.xcore.t[expr {$c + 10}]) at=0.4m" }
+for {set i 1} {$i < 4} {incr i} { puts $f "meas tran vctrl$i find v(vctrl$i) at=0.4m" }
+puts $f "* 2: the dwell staircases, run after run until every category is bracketed or out of the code range;"
+puts $f "* each run's rails and pulses from benches/model.tcl stair (from the slow fall and the runs so far);"
+puts $f "* as the calibration's transient (cal.sp): trapezoidal, klu, gmin 1e-15 S, the same step limit"
+puts $f "option method=trap maxord=2\nsave$tvecs"
+puts $f "shell tclsh [file join $root benches model.tcl] stair\nload stair.raw"
+puts $f "while more\[0\] > 0.5"
+for {set c 0} {$c < 4} {incr c} { puts $f "alter @vforce_c$c\[pwl\] = \[ \$&rail$c \]" }
+puts $f "alter @vh_cwr_o\[pwl\] = \[ \$&cwr \]\nalter @vh_strobe_o\[pwl\] = \[ \$&strobe \]"
+puts $f "let tstop = tend\[0\]"
+puts $f "tran 10n \$&tstop 0 ${tmax_ns}n uic"
+puts $f "wrdata stair.txt$tvecs\nshell tclsh [file join $root benches model.tcl] stair\nload stair.raw\nend"
 puts -nonewline $f [fp_lines $fp_can]
 puts $f "echo can_end\nquit 0\n.endc\n.end"
 close $f
-lassign [run_deck can static.txt coarse.txt fine.txt] c log
+lassign [run_deck can static.txt stair_1.txt] c log
 dict set cpu can $c
 if {[catch {
     set pv [fit::printed $log]
@@ -522,21 +623,49 @@ if {[catch {
     set f [open static_rails.txt r]
     set static [string trim [read $f]]
     close $f
-    set cplan [read_plan coarse_plan.txt]
-    set fplan [read_plan fine_plan.txt]
-    set creads [stair_reads [fit::read_table coarse.txt] $cplan]
-    set freads [stair_reads [fit::read_table fine.txt] $fplan]
+    if {[llength $static] != 4} { error "static_rails.txt holds [llength $static] rails" }
+    # each category's failure rail from every step the staircases ran (stair_log.txt), as the helper
+    # found it: a rail in the code range, or out of it (under code 0's rail or over code 31's)
+    set log_steps [stair_log stair_log.txt]
+    set states [stair_states $log_steps [stair_starts $static $range_hi] $range_lo $range_hi]
     set rails_fail {}
-    for {set c 0} {$c < 4} {incr c} {
-        # the last passing coarse step, the fine steps, the first failing coarse step
-        set cr [lindex $creads $c]
-        set kc [lsearch -exact $cr 1]
-        set steps [concat [lindex $cplan $c [expr {$kc - 1}]] [lindex $fplan $c] [lindex $cplan $c $kc]]
-        lappend rails_fail [fit::stair_rail $steps [concat 0 [lindex $freads $c] 1]]
+    set out_range {}
+    set nruns 0
+    foreach line [split [string trim [read [set f [open stair_log.txt r]]]] \n] { set nruns [expr {max($nruns, [lindex $line 0])}] }
+    close $f
+    foreach st $states c {0 1 2 3} {
+        lassign $st kind val
+        switch $kind {
+            rail { lappend rails_fail $val }
+            below {
+                lappend rails_fail ""
+                dict set out_range $c "category $c never fails down to [format %.3f $val] V (code 0's rail): its dwell failure rail lies under the code range"
+            }
+            above {
+                lappend rails_fail ""
+                dict set out_range $c "category $c fails at [format %.3f $val] V (code 31's rail) already: its dwell failure rail lies over the code range"
+            }
+            default { error "category $c's staircase did not end ($kind $val) after $nruns runs" }
+        }
     }
-    lassign [fit::line $vctrl $rails_fail] can_a can_b
+    # the canary's line through the categories that fail in the code range
+    set xs {}
+    set ys {}
+    foreach r $rails_fail v $vctrl { if {$r ne ""} { lappend xs $v; lappend ys $r } }
 } msg]} {
     fail "canary staircase: $msg"
+}
+dict for {c m} $out_range { puts "model: $m" }
+if {[dict exists $out_range $cat]} {
+    fail "[dict get $out_range $cat]; category $cat is the calibration's, so it has no stop to compare (the transistors' calibration would end in CAL_ERR)"
+}
+if {[llength $ys] >= 2} {
+    if {[catch {fit::line $xs $ys} r]} { fail "canary line: $r" }
+    lassign $r can_a can_b
+} else {
+    # category c alone fails in the code range: no slope; the model takes its rail as the line's b
+    set can_a 0.0
+    set can_b [lindex $ys 0]
 }
 
 # ========================= 3. the transistors' calibration =========================
@@ -561,13 +690,16 @@ puts $f ".model gladrv_cosim d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]"
 puts $f ".include [file join $root netlist logic_cosim.sp]"
 puts $f ".include [file join $root benches model_host.sp]"
 puts $f "* klu; the XSPICE step tolerance back to ngspice's default; gmin 1e-15 S (as retain's transient);"
-puts $f "* chgtol as in the canaries' staircases (can.sp), so that both decide the canaries alike"
+puts $f "* the canaries' charge tolerance (can.sp), so that both decide the canaries alike, from time zero:"
+puts $f "* with ngspice's default to CAL (a third of the CPU at tt, same codes and rail) the supply ramp of ff,"
+puts $f "* seed 1, took the rail over VDD at 0.3 us and left it at 1.82 V with VTGT at 0.24 V at code 31"
 puts $f ".options klu xtrtol=7 gmin=1e-15 chgtol=1e-16"
-puts $f ".tran 10n 160u 0 300n uic"
+puts $f ".tran 10n 160u 0 ${tmax_ns}n uic"
 puts $f ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave $cvecs"
-puts $f "* the run ends where the calibration does"
-puts $f "stop when v(cal_done) > [expr {$vdd / 2.0}]\nstop when v(cal_err) > [expr {$vdd / 2.0}]"
-puts $f "run\nwrdata cal.txt $cvecs"
+puts $f "* the run ends where the calibration does (CAL_DONE or CAL_ERR)"
+set half [expr {$vdd / 2.0}]
+puts $f "stop when v(cal_done) > $half\nstop when v(cal_err) > $half\nrun"
+puts $f "wrdata cal.txt $cvecs"
 puts -nonewline $f [fp_lines $fp_cal]
 puts $f "echo cal_end\nquit 0\n.endc\n.end"
 close $f
@@ -611,13 +743,16 @@ if {[catch {
     foreach b {4 3 2 1 0} { lappend cw [fit::col $t v(code$b)] }
     set tcal 3.2e-6
     set tlast [lindex $tm end]
+    # VTGT first: a VTGT off its range (a false state of the solver, review L3) is the cause of what follows
+    foreach x $tm v $vtgt r $vddr {
+        if {$x > $tcal && ($v < 0.19 || $v > 0.83)} {
+            error "VTGT at [format %.3f $v] V at [format %.2f [expr {$x * 1e6}]] us (the rail at [format %.3f $r] V), off 0.19 to 0.83 V (review L3)"
+        }
+    }
     foreach e [fit::col $t v(cal_err)] x $tm { if {$x > $tcal && $e > $half} { error "the calibration ended in CAL_ERR" } }
     set done [rises $tm [fit::col $t v(cal_done)] $half $tcal $tlast]
     if {[llength $done] == 0} { error "no CAL_DONE by [format %.1f [expr {$tlast * 1e6}]] us" }
     set t_done [lindex $done 0]
-    foreach x $tm v $vtgt {
-        if {$x > $tcal && ($v < 0.19 || $v > 0.83)} { error "VTGT at [format %.3f $v] V, off 0.19 to 0.83 V (review L3)" }
-    }
     set strobes [rises $tm [fit::col $t v(strobe)] $half $tcal $t_done]
     set writes [rises $tm [fit::col $t v(cwr)] $half $tcal $t_done]
     if {[llength $strobes] == 0} { error "no strobe during the calibration" }
@@ -717,11 +852,17 @@ puts "drv256_mv = [format %.2f [dict get $mv drv256_mv]]"
 puts "model_margin_mv = [format %.2f [expr {[dict get $mv model_rail_mv] - [dict get $mv drv256_mv]}]]"
 puts "canary_a = [format %.4f $can_a]"
 puts "canary_b_mv = [format %.2f [expr {$can_b * 1000}]]"
+puts "canary_points = [llength $ys]"
+puts "stair_runs = $nruns"
 for {set c 0} {$c < 4} {incr c} {
     puts "vctrl${c}_mv = [format %.2f [expr {[lindex $vctrl $c] * 1000}]]"
-    puts "static${c}_mv = [format %.1f [expr {[lindex $static $c] * 1000}]]"
-    puts "dwell${c}_mv = [format %.1f [expr {[lindex $rails_fail $c] * 1000}]]"
-    puts "fitres${c}_mv = [format %.2f [expr {([lindex $rails_fail $c] - $can_a * [lindex $vctrl $c] - $can_b) * 1000}]]"
+    # a category with no 1 at the slow fall's start, or out of the code range, prints no figure (its
+    # line above says why)
+    if {[lindex $static $c] ne "none"} { puts "static${c}_mv = [format %.1f [expr {[lindex $static $c] * 1000}]]" }
+    if {[lindex $rails_fail $c] ne ""} {
+        puts "dwell${c}_mv = [format %.1f [expr {[lindex $rails_fail $c] * 1000}]]"
+        puts "fitres${c}_mv = [format %.2f [expr {([lindex $rails_fail $c] - $can_a * [lindex $vctrl $c] - $can_b) * 1000}]]"
+    }
 }
 foreach g $tile_gates { puts $g }
 puts "rail_c_model_mv = [format %.2f [dict get $mv rail_c_mv]]"

@@ -378,7 +378,7 @@ puts $f ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames"
 puts $f "save $tvecs"
 puts $f "run"
 puts $f "wrdata tran.txt $tvecs"
-puts $f "print tc tw ts tk tend > times.txt"
+puts $f "print tc tw ts tk tend twake > times.txt"
 puts $f ".endc\n.end"
 close $f
 set cpu_tran [run_deck tran tran.txt]
@@ -392,7 +392,7 @@ if {[catch {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> n v]} { set T($n) $v }
     }
     close $tf
-    foreach n {tc tw ts tk tend} { if {![info exists T($n)]} { error "times.txt gives no $n" } }
+    foreach n {tc tw ts tk tend twake} { if {![info exists T($n)]} { error "times.txt gives no $n" } }
     set half [expr {$vdd / 2.0}]
     set vddr [retain::col $t v(vddr)]
     set vtgt [retain::col $t v(xreg.xcore.vtgt)]
@@ -427,6 +427,10 @@ if {[catch {
     set ihold [retain::average $tm [retain::col $t xarr:vddr#branch] [expr {$T(tk) - 3e-6}] $T(tk)]
     if {$ileak <= 0} { error "the array's current at 1.8 V is not positive ($ileak A)" }
     set leak_ratio [expr {100.0 * $ihold / $ileak}]
+    # the wake's rail ramp lies inside the forced time points (retain_host.sp): VDDR at 0.8 VDD by
+    # tk + twake, so the solver's steps across it were at most about 0.25 ns
+    retain::first_crossing $tm $vddr [expr {0.8 * $vdd}] rise "VDDR's rise to 0.8 VDD at the wake, within the forced time points" \
+        $T(tk) [expr {$T(tk) + $T(twake)}]
     # wake: row 0 is read at every CLK edge from SLEEP low (those before READY are ignored); a read's
     # word is on Q after the next edge: wake_us is the time the first right word is complete
     set qw {}

@@ -9,7 +9,10 @@
 *   0 to 0.5 us   VDD and VREF ramp up
 *   0.6 to 2.3 us RST_N low (reset: switch on, rail at VDD)
 *   2.3 us        RST_N high
-*   tcal          CAL high for 2 us: calibration from CODE0 (ncodes codes of about 20 us allowed)
+*   tcal          CAL high for 2 us: calibration from CODE0 (ncodes codes of about 20 us allowed: the
+*                 start is two codes over category c's static failure code, and the 10 us dwell can
+*                 pass two codes or more under it, tt seed 2; about 4 time points a microsecond
+*                 at the hold, so the slack is cheap)
 *   tw            CLK runs 32 cycles: writes of rows 0..15 at its edges 15..30 (READY rises at edge 14:
 *                 two edges release memctl's busy synchroniser, twelve more its wake count)
 *   ts - 1 us     the idle window at full rail: the array's current with the pattern written
@@ -18,11 +21,12 @@
 *                 edges 0..23 (the first correct word gives wake_us; READY has come 15 to 22 edges after
 *                 SLEEP low in the runs made), rows 0..15 at edges 24..39 (read-back)
 
-.param tc=100n tcal=3.2u ncodes=4
+.param tc=100n tcal=3.2u ncodes=6
 .param tw={tcal + 2u + ncodes*20u + 9u}
 .param ts={tw + 32*tc + 0.5u}
 .param tk={ts + 17u}
 .param tend={tk + 41*tc + 0.2u}
+.param twake=32n
 
 * ---- supplies: bench sources with their impedance, ramped from zero ----
 vvdd vdd_s 0 pwl(0 0 0.5u {vdd})
@@ -31,6 +35,14 @@ cvdd vdd 0 2n
 vvref vref_s 0 pwl(0 0 0.5u {vref})
 rvref vref_s vref 1k
 cvref vref 0 10p
+* forced time points over the supply ramp: a marker source (it drives only its own node) with a
+* corner every 10 ns from 0 to 0.6 us. With steps of up to 300 ns over the ramp one instance (tt,
+* seed 1, with the precharge hold-off) left the string's taps at about -0.5 V and megavolts by 2 us,
+* VTGT at -0.18 V and VDDR at -0.55 V: the string's voltage-dependent resistors (res_xhigh_po) let
+* their nodes float once a step had thrown them far; with these points the same instance starts
+* cleanly (design notes)
+vmark0 mark0 0 pulse(0 1m 0 10n 10n 10n 40n 15)
+rmark0 mark0 0 1meg
 
 * ---- configuration pins: start code, category, guard ----
 vc0_4 c0_4 0 {vdd*code0_b4}
@@ -138,5 +150,14 @@ ccd cal_done 0 5f
 cce cal_err 0 5f
 calarm alarm 0 5f
 
+* ---- forced time points over the wake ramp: SLEEP low turns the power switch on within a few ns and
+* VDDR climbs from the held rail to VDD in about 7 ns (tt); the solver took steps of up to 1.9 ns across
+* it, and its integration flipped a cell that a run with fine steps kept (design notes). This marker
+* drives only its own node; its corners, 1 ns apart from tk to tk + twake, are time points (after each the
+* solver restarts its step at a tenth of the interval and doubles it, so steps stay under 0.5 ns).
+* retain.tcl fails the run if the ramp has not reached 0.8 VDD by tk + twake. ----
+vmark mark 0 pulse(0 1m {tk} 1n 1n 1n 4n {twake/4n})
+rmark mark 0 1meg
+
 * the timeline as vectors for the control block (times.txt)
-.csparam tc={tc} tw={tw} ts={ts} tk={tk} tend={tend}
+.csparam tc={tc} tw={tw} ts={ts} tk={tk} tend={tend} twake={twake}

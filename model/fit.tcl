@@ -475,3 +475,91 @@ proc fit::stair_rail {rails fails} {
     if {$first == 0} { error "fails at the first step, [lindex $rails 0] V" }
     return [expr {([lindex $rails $first] + [lindex $rails [expr {$first - 1}]]) / 2.0}]
 }
+
+# The next run of a category's dwell staircase, from its reads so far, so that the staircase brackets
+# the category's failure rail wherever it lies in the code range lo..hi (the rails of codes 0 and 31).
+# coarse, fine: lists of {rail read} (read 1: the category read fail at that step's strobe) of the
+# coarse steps (dvc apart) and the fine steps (dvf apart) run so far; start: the first coarse step
+# (by the static rail, or hi); n: coarse steps in the first run, n_ext in each later one (n where not
+# given). Returns {state value}:
+#   coarse RAILS  the coarse steps to run next, descending: from start when none has run; down from
+#                 the lowest when every one passed; up from the highest when that one failed (to lo
+#                 and hi at most)
+#   fine RAILS    the fine steps between the last passing and the first failing coarse steps
+#   rail R        the failure rail: midway between the last passing and the first failing steps
+#   below LO      the category passes at every coarse step down to lo: it never fails in the code range
+#   above HI      the category fails at hi: its failure rail lies over the code range
+# Fails on a read that is not 0 or 1, two reads at one rail that differ, a category that passes again
+# below its failure (fit::stair_rail), or fine steps other than the bracket's.
+proc fit::stair_next {coarse fine lo hi start {n 4} {dvc 0.020} {dvf 0.005} {n_ext ""}} {
+    if {$n_ext eq ""} { set n_ext $n }
+    set eps 1e-6
+    if {$lo >= $hi} { error "empty code range $lo to $hi V" }
+    if {$n < 1 || $n_ext < 1 || $dvc <= 0 || $dvf <= 0 || $dvf >= $dvc} { error "staircase steps n $n, coarse $dvc V, fine $dvf V" }
+    if {[llength $coarse] == 0} {
+        if {[llength $fine] != 0} { error "fine steps before any coarse step" }
+        set s0 [expr {min($hi, max($lo, $start))}]
+        set offs {}
+        for {set k 0} {$k < $n} {incr k} { lappend offs [expr {-$k * $dvc}] }
+        return [list coarse [fit::stair_grid $s0 $offs $lo $hi]]
+    }
+    lassign [fit::stair_reads $coarse] rails reads
+    set f [lsearch -exact $reads 1]
+    if {$f == 0} {
+        set top [lindex $rails 0]
+        if {$top >= $hi - $eps} { return [list above $hi] }
+        set offs {}
+        for {set k $n_ext} {$k >= 1} {incr k -1} { lappend offs [expr {$k * $dvc}] }
+        return [list coarse [fit::stair_grid $top $offs $lo $hi]]
+    }
+    if {$f < 0} {
+        set bot [lindex $rails end]
+        if {$bot <= $lo + $eps} { return [list below $lo] }
+        set offs {}
+        for {set k 1} {$k <= $n_ext} {incr k} { lappend offs [expr {-$k * $dvc}] }
+        return [list coarse [fit::stair_grid $bot $offs $lo $hi]]
+    }
+    # bracketed: no pass again below the first failure
+    fit::stair_rail $rails $reads
+    set p [lindex $rails [expr {$f - 1}]]
+    set q [lindex $rails $f]
+    set steps {}
+    for {set i 1} {$p - $i * $dvf > $q + $eps} {incr i} { lappend steps [format %.4f [expr {$p - $i * $dvf}]] }
+    if {[llength $steps] == 0} {
+        if {[llength $fine] != 0} { error "fine steps where the coarse steps are $dvf V apart or less" }
+        return [list rail [expr {($p + $q) / 2.0}]]
+    }
+    if {[llength $fine] == 0} { return [list fine $steps] }
+    lassign [fit::stair_reads $fine] frails freads
+    if {[llength $frails] != [llength $steps]} { error "fine steps at $frails V, the bracket's at $steps V" }
+    foreach a $frails b $steps {
+        if {abs($a - $b) > $eps} { error "fine steps at $frails V, the bracket's at $steps V" }
+    }
+    return [list rail [fit::stair_rail [concat $p $frails $q] [concat 0 $freads 1]]]
+}
+
+# Rails r + each offset, clipped to lo..hi, without repeats, descending, as %.4f.
+proc fit::stair_grid {r offs lo hi} {
+    set out {}
+    foreach o $offs {
+        set x [format %.4f [expr {min($hi, max($lo, $r + $o))}]]
+        if {$x ni $out} { lappend out $x }
+    }
+    return [lsort -real -decreasing $out]
+}
+
+# {rails reads} of a list of {rail read}, by rail descending; one read a rail.
+proc fit::stair_reads {pairs} {
+    set d [dict create]
+    foreach pr $pairs {
+        if {[llength $pr] != 2} { error "step '$pr' is not {rail read}" }
+        lassign $pr r v
+        if {![string is double -strict $r]} { error "rail '$r' is not a number" }
+        if {$v ni {0 1}} { error "read '$v' at $r V is not 0 or 1" }
+        set key [format %.4f $r]
+        if {[dict exists $d $key] && [dict get $d $key] != $v} { error "two reads at $key V differ" }
+        dict set d $key $v
+    }
+    set rails [lsort -real -decreasing [dict keys $d]]
+    return [list $rails [lmap r $rails {dict get $d $r}]]
+}

@@ -9,10 +9,10 @@
 * through kit buffers (n_i), and drives n_o, each into a kit buffer, so every block is driven by
 * transistors with real edges. Every logic output is inactive at 0: switch off (sw_n comes from a kit inverter), no
 * bleed, precharge on, word lines low, no canary write (cwr_n from a kit inverter).
-* The precharge line passes a kit delay cell, meant to let the precharge return only after the sense
-* amplifiers, fired at the same falling CLK edge, have latched. It is too short: sae (one buf_2 into 16
-* SAs) rises in about 1.5 ns against the cell's 0.6 ns, and with mismatch whole columns read wrong
-* (design notes, "reads came back wrong column by column"; the fix is on branch readpath-precharge).
+* The precharge line passes a kit delay cell (about 0.6 ns); sae (one buf_2 into 16 SAs) rises in about
+* 1.5 ns, so the delay cell alone let the precharge return before the sense amplifiers, fired at the same
+* falling CLK edge, had latched, and with mismatch whole columns read wrong. The precharge leaf now holds
+* its own turn-on off by an RC (2 to 7 ns; design notes, "reads came back wrong column by column").
 
 * ---- logic inputs ----
 * Host pins: the logic reads the pin itself; its first gate's input capacitance is an estimate, 2 fF (a kit buf_1's A pin is

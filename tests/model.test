@@ -323,6 +323,59 @@ test stair-5 {a staircase that does not descend fails} -body {
     fit::stair_rail {0.400 0.405 0.390} {0 0 1}
 } -returnCodes error -result {the staircase does not descend at 0.405 V}
 
+test next-1 {a first run: n coarse steps from the start down, 20 mV apart} -body {
+    fit::stair_next {} {} 0.2 0.82 0.455
+} -result {coarse {0.4550 0.4350 0.4150 0.3950}}
+
+test next-2 {a start over the code range begins at its top; one under it is a single step at its bottom} -body {
+    list [fit::stair_next {} {} 0.2 0.82 0.9] [fit::stair_next {} {} 0.2 0.82 0.13]
+} -result {{coarse {0.8200 0.8000 0.7800 0.7600}} {coarse 0.2000}}
+
+test next-3 {every coarse step passed: the next run goes on down, stopping at the range's bottom} -body {
+    list [fit::stair_next {{0.455 0} {0.435 0} {0.415 0} {0.395 0}} {} 0.2 0.82 0.455] \
+        [fit::stair_next {{0.275 0} {0.255 0}} {} 0.2 0.82 0.275]
+} -result {{coarse {0.3750 0.3550 0.3350 0.3150}} {coarse {0.2350 0.2150 0.2000}}}
+
+test next-4 {the first coarse step failed: the next run comes down from over it, stopping at the range's top} -body {
+    list [fit::stair_next {{0.455 1} {0.435 1}} {} 0.2 0.82 0.455] \
+        [fit::stair_next {{0.795 1} {0.775 1}} {} 0.2 0.82 0.795]
+} -result {{coarse {0.5350 0.5150 0.4950 0.4750}} {coarse {0.8200 0.8150}}}
+
+test next-4b {the later runs take n_ext steps, down and up; the first run n} -body {
+    list [fit::stair_next {} {} 0.2 0.82 0.455 3 0.020 0.005 6] \
+        [fit::stair_next {{0.455 0} {0.435 0} {0.415 0}} {} 0.2 0.82 0.455 3 0.020 0.005 6] \
+        [fit::stair_next {{0.455 1} {0.435 1} {0.415 1}} {} 0.2 0.82 0.455 3 0.020 0.005 6]
+} -result {{coarse {0.4550 0.4350 0.4150}} {coarse {0.3950 0.3750 0.3550 0.3350 0.3150 0.2950}} {coarse {0.5750 0.5550 0.5350 0.5150 0.4950 0.4750}}}
+
+test next-5 {runs in either order: the reads are taken by rail} -body {
+    list [fit::stair_next {{0.455 1} {0.435 1} {0.535 0} {0.515 0} {0.495 0} {0.475 1}} {} 0.2 0.82 0.455] \
+        [fit::stair_next {{0.535 0} {0.475 1} {0.455 1} {0.515 0} {0.435 1} {0.495 0}} {} 0.2 0.82 0.455]
+} -result {{fine {0.4900 0.4850 0.4800}} {fine {0.4900 0.4850 0.4800}}}
+
+test next-6 {the fine steps give the rail, midway between the last pass and the first fail, the coarse bracket's ends included} -body {
+    set c {{0.455 0} {0.435 0} {0.415 1} {0.395 1}}
+    list [fit::stair_next $c {{0.430 0} {0.425 1} {0.420 1}} 0.2 0.82 0.455] \
+        [fit::stair_next $c {{0.430 1} {0.425 1} {0.420 1}} 0.2 0.82 0.455] \
+        [fit::stair_next $c {{0.430 0} {0.425 0} {0.420 0}} 0.2 0.82 0.455]
+} -result {{rail 0.4275} {rail 0.4325} {rail 0.4175}}
+
+test next-7 {no failure down to the range's bottom, a failure at its top: out of range, said so} -body {
+    list [fit::stair_next {{0.24 0} {0.22 0} {0.2 0}} {} 0.2 0.82 0.24] \
+        [fit::stair_next {{0.82 1} {0.80 1}} {} 0.2 0.82 0.82]
+} -result {{below 0.2} {above 0.82}}
+
+test next-8 {a failure at the bottom step is in range: fine steps over it} -body {
+    list [fit::stair_next {{0.22 0} {0.2 1}} {} 0.2 0.82 0.22] [fit::stair_next {{0.215 0} {0.2 1}} {} 0.2 0.82 0.215]
+} -result {{fine {0.2150 0.2100 0.2050}} {fine {0.2100 0.2050}}}
+
+test next-9 {a pass again below the failure, a garbled read, reads at one rail that differ, fine steps off the bracket: errors} -body {
+    set c {{0.455 0} {0.435 0} {0.415 1} {0.395 1}}
+    list [catch {fit::stair_next {{0.455 0} {0.435 1} {0.415 0}} {} 0.2 0.82 0.455} m1] $m1 \
+        [catch {fit::stair_next {{0.455 0} {0.435 x}} {} 0.2 0.82 0.455} m2] $m2 \
+        [catch {fit::stair_next {{0.455 0} {0.4550 1}} {} 0.2 0.82 0.455} m3] $m3 \
+        [catch {fit::stair_next $c {{0.430 0} {0.425 1}} 0.2 0.82 0.455} m4] $m4
+} -result {1 {passes again at 0.4150 V below its failure at 0.4350 V} 1 {read 'x' at 0.435 V is not 0 or 1} 1 {two reads at 0.4550 V differ} 1 {fine steps at 0.4300 0.4250 V, the bracket's at 0.4300 0.4250 0.4200 V}}
+
 test line-1 {the line through four failure rails: a and b exact (rail = 0.9 VCTRL + 0.33)} -body {
     lassign [fit::line {0 0.04 0.08 0.12} {0.33 0.366 0.402 0.438}] a b
     list [format %.6f $a] [format %.6f $b]

@@ -79,10 +79,8 @@ bitcell, precharge, write_driver, sense_amp, wl_driver; bench, corner and sample
   - `array_rw` read right because it fires sae with the word line open and returns the precharge half
     a cycle later; its header called that memctl's timing, and now says it is not.
 
-  Fix, **not on main** (branch `readpath-precharge` of this repository: cells/precharge.sch,
-  netlist/column.sp, benches/array_reread.sp; its runs below are block runs and scratch whole-circuit
-  runs, and it has not been through CI, so it is not landed; the array on main still has the race, and
-  retain's mismatch runs on main read whole columns wrong): each precharge and equaliser path is two PMOS in series,
+  Fix (cells/precharge.sch, netlist/column.sp, benches/array_reread.sp; made on a branch and merged
+  after the runs below, which are block runs and scratch whole-circuit runs): each precharge and equaliser path is two PMOS in series,
   one on pre_n (off at an access's start as before) and one on prg_n, which falls through an RC
   hold-off in the leaf (a minimum NMOS switch into an NMOS W=0.42 L=6 with its gate on vdd, and a W=2
   L=3 gate capacitor); an NMOS resistor is slow where the SA's NMOS tail and inputs are. The leaf gains
@@ -90,6 +88,7 @@ bitcell, precharge, write_driver, sense_amp, wl_driver; bench, corner and sample
   sa_slack_ns (worst sample) tt 4.29 / 0.65 / 3.71, ss 7.03 / 0.92 / 6.21, ff 2.36 / 0.49 / 1.94, sf
   5.60 / 0.81 / 4.91, fs 3.30 / 0.55 / 2.80; read_margin_mv 1480, 1379, 1587, 1318, 1645 (1452 at tt
   before); VDDR's droop when the precharge returns 114, 100, 170, 102, 128 mV (182 at tt before).
+  At the crossings ff 1.62 V 70 C and ff 1.98 V 0 C (2 samples): 0 errors, sa_slack_ns 3.04 and 2.06.
   `array_rw`, 2 samples a corner: 0 errors. The hold-off's standby current from vdd, 16 columns: 0.008 nA
   at tt, 0.12 nA at ff 70 C (one leaf, scratch deck). The word line is below 10 % of vdd within 0.1 ns
   of sae's 10 % rise (wl_sae_ns), so the kickback above (kick_mv 730 to 850 here) reaches no cell.
@@ -102,8 +101,10 @@ bitcell, precharge, write_driver, sense_amp, wl_driver; bench, corner and sample
   3, 8, 14 right, 245 of 256 bits; the one wrong cell that was saved (row 2, column 2) held 0 at the
   0.458 V hold and flipped while VDDR rose to 1.5 V in 7 ns at the wake, before any read. The same
   transient with time points forced every 0.25 ns over the wake read 256 of 256: retain's transient took
-  steps of up to 1.9 ns across the 7 ns wake ramp, and its integration flipped cells (retain's deck,
-  open). A block run of the wake (the array at a 0.456 V hold, the switch turned on through a kit
+  steps of up to 1.9 ns across the 7 ns wake ramp, and its integration flipped cells. Retain's host deck now forces a time point every 1 ns over the
+  32 ns after SLEEP low (steps under 0.5 ns there), and a run fails if VDDR has not reached 0.8 VDD by
+  then; with it and the new leaf, tt seed 1 read 256 of 256 (scratch run ya; a 0.25 ns spacing cost
+  about 1,600 time points, a 1 ns one about 150). A block run of the wake (the array at a 0.456 V hold, the switch turned on through a kit
   inverter, VDDR 0.46 to 1.47 V in 6 ns; tt, 2 samples) changed no cell with either leaf.
 
 ## Top level, logic and the retain bench
@@ -340,6 +341,34 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
   tolerances). The array's standby current for its load took over 3 CPU-minutes as an operating point
   with the cells set by .ic; a transient from the .ic states with uic, averaged over 5.5 to 6 us, is
   used instead.
+- **A supply ramp in 300 ns steps threw the DAC string off its taps (seed 1 with the precharge
+  hold-off).** With the new precharge leaf the mismatch draws of everything after it changed, and the
+  retain run at tt, seed 1 (scratch run rp_mm; schematic, tile extracted) failed: VDDR fell to
+  -0.55 V and VTGT to -0.57 V 0.15 us into the 0.5 us supply ramp, and by 2 us the string's low taps
+  read -0.6 V, VCTRL1 +1.1 MV and VCTRL3 -1.1 MV (a copy with every tap printed). The calibration
+  then strobed a rail of -0.34 V and never failed a canary; the same deck with ngspice's XSPICE step
+  tolerance (no xtrtol) fell into another wrong state (VTGT following VDDR to 1.6 V). The kit's
+  res_xhigh_po body resistor grows with the voltage across it, so once a long step has thrown a tap
+  far, the string only limits the current and its nodes float. Three 3 us copies from zero each
+  started cleanly: time points forced every 10 ns over the ramp, a 2 us ramp, and a 20 ns step limit.
+  Fix: retain's host deck forces a time point every 10 ns from 0 to 0.6 us (a marker source that
+  drives only its own node; about 280 more points, some 40 CPU-seconds). The same seed then
+  calibrated from 15 to a stop at 12, held 13 and read back 256 of 256 bits (scratch run ya).
+  Benches that start the whole circuit from a supply ramp (power, model) have no such points.
+- **The calibration ran past the write window (tt, seed 2).** Category 3's static failure code was
+  12, the run started at 14, and the 10 us dwell passed 12 and 11 as well; with four codes of 20 us
+  allowed CAL_DONE had not come when the host began to write, and the run failed on it (scratch run
+  rp_mm). The host deck now allows six codes: at the hold the run takes about 4 time points a
+  microsecond, so the 40 us cost little.
+- **Retain's cost: device bypass and smooth host edges (attempts 7 and 8, open).** A histogram of
+  time points (s3_tt0's transient in a copy, bp0: tt, no mismatch) put 71 % of them in the 7 us of
+  host clock: an idle CLK cycle 22 points, a write 52 to 59, a read 68 to 72, the 10 us dwell 4 a
+  microsecond. (7) `.options bypass=1`: 579 against 668 CPU-seconds (13 %) with the same points; not
+  kept (the bypass tolerances were not checked against the array's femtoampere currents). (8) CLK, A
+  and D as smooth tanh waveforms with no corners (scratch bs): the logic then never took CAL (the code
+  stayed at 31 and the rail at VDD), cause not found, so its count of time points says nothing;
+  not pursued. XSPICE's own step tolerance (no xtrtol) costs more: seed 1's transient
+  took over 1,300 CPU-seconds against 1,040 (runs yb and ya, the same load), so xtrtol = 7 stays.
 
 ## The model
 
@@ -356,6 +385,61 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
   decides; at fs the header collapses under the DRV), and the staircase's start and range do not cover
   them yet. About 10 CPU-minutes a run against the architecture's 5 (the calibration transient 5.9,
   the staircase 3.2). `make cg` on the five runs that ended: no c and G fits (docs/cg.md).
+
+
+- **The staircase's start lost the canary's 1 at ff and ss seed 1 (fixed).** The model bench's canary
+  process started each run from uic with q 150 mV over qb; the rail's step at t = 0 flipped category 0
+  to a 0 within 10 ns at ff (both seeds) and left it unresolved past the 10 us "held" test at ss seed 1:
+  "category 0 does not hold its written 1" (CI of commit ce13d3f). Fix: every run starts with the rails
+  at the code range's top (VTGT of code 31) and each canary holding a full 1 (`.ic q = v_start, qb =
+  0`). Schematic, tile extracted; a private configuration of the bench, bench model: ss and ff, seeds 1 and 2, every
+  static rail found.
+- **The dwell rail lies 50 to 70 mV under the static rail at ff 70 C, and over 70 mV under it at fs 0 C:
+  out of a fixed staircase (fixed).** The staircase from 30 mV over the static rail to 70 mV under it
+  never reached the failure at fs ("never fails in its coarse steps", CI). Fix: the staircase runs on,
+  run after run, until each category is bracketed or leaves the code range, and says which
+  (`fit::stair_next`). ff seed 1: categories 0 to 2 bracketed in a second coarse run, down to 0.2 V;
+  fs seeds 1 and 2: three runs each, agree_mv 1.36 mV at seed 1 (a private configuration of the bench).
+- **A start from uic at ngspice's default charge tolerance lands in false states (not taken).** Tried to
+  save a third of the calibration's CPU (the start took 987 of its 2,111 time points at 1e-16 C, 182 at
+  the default): at ff seed 1 the supply ramp took VDDR over VDD at 0.3 us and left it at 1.82 V (VDD
+  1.98 V) with VTGT at 0.24 V at code 31; at fs seed 1 a canary started with qb at 1.66 V over its
+  0.82 V rail; at tt seed 1 the staircase then read category 0 fail at 365 mV and pass at 345 mV. From
+  time zero at 1e-16 C the same decks read CI's rails exactly. Both processes keep 1e-16 C from time
+  zero.
+- **The calibration at ff seed 1 is thrown into a false state at its first code step (open, review L3).**
+  At 5.5 us (CODE to 5, switch off, bleed on) the rail went to 3.03 V and VTGT to -0.56 V and stayed
+  there; the search walked to code 0 and ended in CAL_ERR (a private configuration of the bench, bench model, ff seed
+  1; twice: with the default start and from time zero at 1e-16 C). The same deck run to 8 us only went
+  through that step (rail 0.296 V at 7.9 us): the solver's step sequence decides it, as in L3's entry
+  cases. Fix: L3's (the VTGT filter capacitor, an entry clamp that cannot drag VTGT); the bench now
+  names VTGT first ("VTGT at ... V at ... us (the rail at ... V), off 0.19 to 0.83 V (review L3)").
+- **At ff the canary line misplaces category 3 by 16 mV (open).** ff seed 2: the dwell rails 237.5,
+  213.8, 232.5, 277.5 mV for VCTRL 0, 40, 80, 120 mV are out of order (the cell's own DRV, not the
+  header, decides; docs/canary.md); the line a VCTRL + b gives 261.1 mV for category 3 against its
+  measured 277.5 mV, the model stops a code under the transistors (2 against 3), and agree_mv is 20.15
+  mV (row: 20). The reference's equation 3 does not hold for the first-cut tile at ff; a model that took
+  category c's own rail would have agreed (the transistors stopped where 277.5 mV says).
+- **At ss 0 C the calibration and the staircase decide category 3 4 to 9 mV apart, either way (open).**
+  Seed 1: the staircase passed at 595 mV and failed at 590 mV, the calibration failed at code 20
+  (about 596 mV on the rail); seed 2: the staircase failed at 560 mV, the calibration passed at code 18
+  (about 554 mV). Each is a code off the model: agree_mv 21.20 (missed) and 19.08 mV (runs with the
+  default start above; CI's seed 2, from time zero, read the same 19.55 mV). Candidates: the
+  regulated rail's dip at the write (reg_offset_write_mv -5.0 and -6.6 against reg_offset_mv -3.8 and
+  -5.5 mV), the first code's history (a bleed from 1.62 V against the staircase's 0.82 V start).
+- **A 1 us step limit hides the always-on clock (not taken).** CLK_AO is a smooth source with no
+  breakpoints; at a 1 us limit the solver sampled it once a period and the logic saw no edge after the
+  first write: no strobe, no CAL_DONE to 160 us. The limit stays 300 ns.
+- **Where the model bench stands with the rebuilt staircase (schematic, tile extracted; private
+  configurations of bench model, outside CI).** agree_mv tt seed 1 0.87, fs 1.36 and 1.00, sf 0.14 and
+  1.99, ff seed 2 20.15 (missed by 0.15 mV: the canary line at ff); ff seed 1 no figure (the false state
+  above); ss 21.20 and 19.08 with the earlier default-tolerance start (not rerun); tt seed 2's
+  calibration was killed by the kernel for memory (five other 2.6 GB processes beside it). CPU at tt
+  seed 1: single cells 29.5 s, canary process 150 s, calibration 306.5 s, 8.2 CPU-minutes against the
+  architecture's 5, missed: what is left is the charge tolerance (1e-16 C) that the first-cut canary's
+  femtocoulomb decision needs (review L9). Tried and dropped for cost: a default-tolerance start (false
+  states, above), the default from each strobe to the next write (reads moved), a 1 us step limit
+  (above), gear maxord 2 (439 against 354 CPU-s for the calibration), bypass (266 against 223 s).
 
 ## Regulator
 
@@ -577,3 +661,21 @@ samples are named with each. "Sample" is a fixed-seed mismatch instance.
    category 2) and at the code above it fell to 42 mV (sf, seed 2, category 0), against a threshold of
    45 to 75 mV over the corners with sigma 9 to 12 mV: near the knee the detector's offset, not the
    canary, decides the code. Not changed in this round.
+23. **A candidate tile from copies of the failing nodes fits c = 3, G = 2 at the ten spread runs
+   (schematic, block benches; on branch `canary-l1`, not on main).** Item 16's copies built out: four
+   array pull-ups leaking at Vsg = vctrl + about 0.13 V against four array pull-downs on at the rail
+   (the '0' node), one pull-up on against eight pull-downs leaking on vctrl (the '1' node, for sf), a
+   decision k = y OR NOT z of array-cell-sized gates on vddr, and when k rises an 8 um header on k cuts
+   the centre cell's supply against a series 0.5/4 pair on vbn, with an lvt 2 um kill on q for ff; the
+   pins are the first cut's, 86 devices against 60. Statically category 3 trips 48 to 83 mV over the
+   DRV estimate at the five corners (35 mV end to end, the first cut 366). Dwell spreads of category 3
+   (dwell rail minus mean + 2.9 sigma of 32 cells, the spread command's copies at the canary
+   tolerances, seeds 1 / 2): tt 53.2 / 34.4, ss 59.0 / 46.9, ff 54.8 / 40.6, sf 102.6 / 62.6, fs 48.4 /
+   13.1 mV: all ten in G = 2's window (0, 110], with 13.1 and 7.4 mV to spare. Open: at ss 0 C the
+   copies are right statically but too slow for a 10 us dwell (pA currents), and what fails the canary
+   there is the header's knee against the sink, sized to land at 320 mV: it tracks nothing; at tt and
+   fs category 3's read at its failing code is 23 to 51 mV, inside the detector's threshold spread;
+   at ngspice's defaults the dwell rail moved four codes at tt seed 1 (review L9 stands); 4.3 nA a
+   tile at tt (0.40 V). Not built on main: the tile's layout, LVS, the tile bench, the model's canary
+   rail and the whole circuit still follow the first cut. The branch's `docs/canary_l1.md` holds the
+   sizes, the table, five design failures met on the way and the attempts.
