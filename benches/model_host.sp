@@ -22,6 +22,14 @@ vvref vref_s 0 pwl(0 0 0.5u {vref})
 rvref vref_s vref 1k
 cvref vref 0 10p
 
+* ---- forced time points over the calibration's first code step: a marker that drives only its own
+* node, a corner every 20 ns from 5.3 to 6.5 us (the switch opens and the bleed pulls the rail from VDD
+* towards the first code). With the solver's own steps (up to 300 ns) one instance (ff, seed 1) went
+* to a 2.6 to 3.03 V rail with VTGT at -0.56 to 0.15 V at that step (review L3's false state); with
+* these points the same instance calibrated to 0.304 V (design notes, the model). ----
+vmark1 mark1 0 pulse(0 1m 5.3u 20n 20n 20n 80n 15)
+rmark1 mark1 0 1meg
+
 * ---- configuration pins: start code, category, guard ----
 vc0_4 c0_4 0 {vdd*code0_b4}
 vc0_3 c0_3 0 {vdd*code0_b3}

@@ -37,26 +37,29 @@ layout) or **model** (the real-number model). Two fixed-seed mismatch samples wh
 CI runs the benches pm, startup, tile, logic, flow, power, model and drvfit of `signoff/gladrv.toml`,
 and `signoff/canary_tile.toml` (the tile's DRC, LVS, extraction and its own row). The whole-circuit
 bench `retain` runs outside CI (`benches/retain.toml`, `make retain-rows`): one run with mismatch costs
-about 17 CPU-minutes (static sweeps 3.5, transient 13), so the twelve runs of its rows would take about
-200 of CI's 200 CPU-minutes for everything (design notes: the attempts); its rows stay open in
-`signoff/pending`, and its figures below come from the named runs outside CI.
+17 to 23 CPU-minutes on a loaded machine (static sweeps 4 to 9.5, transient 13 to 17.5), so the twelve
+runs of its rows would take over 200 of CI's 200 CPU-minutes for everything (design notes: the
+attempts); its rows stay open in `signoff/pending`, and its figures below come from the named runs
+outside CI. Those runs (rr_tt, rs_ss, rs_ff, rs_sf, rs_fs: `make retain-rows`' commands, tt with both
+patterns, the other corners checkerboard only) were made on the working tree of commit b5dd26d
+(schematic, tile extracted).
 
 | row | limit | tt | ss | ff | sf | fs | view | run |
 |---|---|---|---|---|---|---|---|---|
-| retention (bits read back, checkerboard) | 256 of 256 | 256 (no mismatch); 233 (seed 1) | 240 (no mismatch) | - | - | - | schematic, tile extracted | outside CI: retain (tt: s3_tt0, st_mm; ss: n_ss of the last session); open |
-| retention_inverse (inverse pattern, tt) | 256 of 256 | 256 (no mismatch) | | | | | schematic | outside CI: retain, pattern 1 (n_tt1 of the last session); open: the rows' samples not run |
-| rail_margin (held rail - worst DRV) | 20 to 150 mV | 270.0 (no mismatch); 144.4 (seed 1, state a only) | 467.5 (no mismatch) | - | - | - | schematic | outside CI (s3_tt0, st_mm, n_ss); open (design review L1) |
-| array_leakage (held rail / 1.8 V) | at most 25 % | 22.0 (no mismatch); 23.6 (seed 1) | not settled | - | - | - | schematic | outside CI (s3_tt0, st_mm, n_ss); open |
-| wake_time (first right word after SLEEP low) | at most 3 us (ss) | 1.71 (no mismatch) | 2.31 (no mismatch, before the bridge fix) | | | | schematic | outside CI (s3_tt0, n_ss); open |
+| retention (bits read back, checkerboard) | 256 of 256 | 256 / no figure (calibration never ended: canary, L1 and L9) | 256 / 256 | 230 / 229 (rail under the worst DRV) | no figure (L7 check) / 256 | 234 / no figure (L7 check) | schematic, tile extracted | outside CI: retain, runs rr_tt, rs_ss, rs_ff, rs_sf, rs_fs (seeds 1 / 2); open |
+| retention_inverse (inverse pattern, tt) | 256 of 256 | 256 / no figure (as the checkerboard) | | | | | schematic, tile extracted | outside CI: retain, pattern 1, run rr_tt; open |
+| rail_margin (held rail - worst DRV) | 20 to 150 mV | 145.4 / - | 303.5 / 303.0 | -68.0 / -98.8 | - / 201.3 | -38.9 / - | schematic, tile extracted | outside CI (the runs above); open (design review L1) |
+| array_leakage (held rail / 1.8 V) | at most 25 % | 23.0 (23.9 inverse) / - | not settled (-2.4 / -12.2) | 18.5 / 18.0 | - / 23.8 | 25.1 / - | schematic, tile extracted | outside CI (the runs above); open |
+| wake_time (first right word after SLEEP low) | at most 3 us (ss) | 1.705 / - | **1.706 / 1.706** | no right word | - / 1.707 | no right word | schematic, tile extracted | outside CI (the runs above); met at ss outside CI, open while retain is outside CI |
 | standby_power (tt, 27 C) | at most 4 uW | **2.358** | | | | | schematic (tile extracted), logic at transistor level | CI, bench power (met) |
-| phase_margin (10 nA / 100 nA / 1 uA, lower of BOOST off and on) | at least 45 deg | 96.6 / 97.7 / 101.8 | 96.5 / 97.8 / 102.4 | 97.7 / 98.4 / 101.7 | 96.9 / 97.8 / 101.8 | 97.1 / 98.2 / 102.4 | schematic (tile extracted) | CI, bench pm (met) |
+| phase_margin (10 nA / 100 nA / 1 uA, lower of BOOST off and on) | at least 45 deg | 96.6 / 97.6 / 101.8 | 96.7 / 98.1 / 102.5 | 97.7 / 98.3 / 101.7 | 96.9 / 97.8 / 101.7 | 97.1 / 98.2 / 102.4 | schematic (tile extracted) | CI of b5dd26d, bench pm (met) |
 | startup (rail within 10 mV of its code from a supply ramp) | at most 10 us | 2.16 | 3.03 | 1.47 | 1.86 | 2.33 | schematic (tile extracted) | CI, bench startup (met) |
 | tile_rail_extracted (category 3's failure rail under a 10 us dwell: schematic / extracted, delta) | at most 15 mV | 435 / 430, 5 | 585 / 585, 0 | 280 / 265, 15 | 390 / 385, 5 | 445 / 435, 10 | extracted | CI, bench tile (met) |
-| model_agreement (seeds 1 / 2) | at most 20 mV | 0.85 / 0.60 | run failed / 19.55 | run failed / run failed | 0.07 / 0.49 | run failed / run failed | model against schematic | CI, bench model; open: five of ten runs ended in an error of the transistors' side (pending) |
+| model_agreement (seeds 1 / 2) | at most 20 mV | 0.87 / 0.99 | 1.08 / 19.48 | run failed (L3's false state at the first code step) / **20.15 (missed)** | 0.14 / 1.99 | 1.36 / 1.00 | model against schematic (tile extracted) | CI of b5dd26d, bench model; open (pending) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures of 1,271 checks, 0 unknown | | | | | RTL (Icarus) | CI, bench logic (met) |
 | flow_routed, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | 0 violations; setup slack 26.32 ns; hold slack 0.207 ns | | | | | routed logic, slow and fast Liberty, 5 % derate | CI, bench flow (met) |
-| entry_undershoot (the project's row, `benches/retain.toml`) | at most 10 mV | 5.07 (no mismatch); 90.3 (seed 1) | 4.16 (no mismatch) | - | - | - | schematic | outside CI (s3_tt0, st_mm, n_ss); open |
-| stretch: standby_current_fast (ff, 70 C) | at most 1 uA | | | 3.595 uA (6.47 uW; missed) | | | schematic, logic at transistor level | CI, bench power (printed only) |
+| entry_undershoot (the project's row, `benches/retain.toml`) | at most 10 mV | 46.8 / - | 12.2 / 0.1 | 15.5 / 0.1 | - / 16.1 | 16.1 / - | schematic, tile extracted | outside CI (the runs above); open |
+| stretch: standby_current_fast (ff, 70 C) | at most 1 uA | | | 3.623 uA (missed) | | | schematic, logic at transistor level | CI of b5dd26d, bench power (printed only) |
 | stretch: drv_tail_fit (seeds 1 / 2) | at most 10 mV | 6.36 / 11.94 | | | | | model against schematic Monte Carlo | CI, bench drvfit (printed only) |
 
 The rail of a retain run (`docs/retain_rail.png`, made by `docs/retain_plot.tcl` from run s3_tt0: tt,
@@ -81,17 +84,18 @@ seconds in CI's run (a machine loaded with other work, which inflates them), and
 | logic | under 0.1 | 1, and 1 for the logic fault | CI |
 | flow | about 11 (7 minutes of wall time on two cores) | 1 | CI |
 | power | 10.6 at tt (whole circuit 6.4, logic alone 4.2) | 2 (tt, ff) | CI |
-| model | about 10 (single cells 0.5, canary staircase 3.2, calibration 5.9) | 10 (5 corners x 2 seeds) | CI |
+| model | 7.7 to 11.7 in CI of b5dd26d (tt seed 1: single cells 0.5, canary staircase 2.4, calibration 5.9) | 10 (5 corners x 2 seeds) | CI |
 | drvfit | about 8.5 | 2 | CI |
-| retain | about 17 with mismatch (static sweeps 3.5, transient 13); 16 with none (s3_tt0: 2.8 + 13.5) | 12 for the rows | outside CI |
+| retain | 17 to 23 with mismatch on a loaded machine (static sweeps 4 to 9.5, transient 13 to 17.5; runs rr_tt, rs_*: tt seed 1 4.8 + 14.1) | 12 for the rows | outside CI |
 | standby | about 33 a transient, two a corner (s3_standby) | 10 for its rows | outside CI |
 
-CI's run of commit ce13d3f on a clean clone with an empty HOME (`.ci/run`; the commits after it change
-documents, comments and the open items' wording only) took 2,291 s of wall time on 8 cores shared with other work,
-and 155 CPU-minutes (user and system time of the whole run, GNU time): within CI's 200. It ended
+CI's run of commit b5dd26d on a clean clone with an empty HOME (`.ci/run`) took 2,746 s of wall time on
+8 cores shared with other work (two to three whole-circuit runs of retain and the model beside it for
+part of the time), and 190 CPU-minutes (user and system time of the whole run, GNU time): within CI's
+200, with little to spare (the model bench alone about 100). It ended
 SIGNOFF PASS for `signoff/canary_tile.toml` (its layout fault caught by LVS) and SIGNOFF OPEN for
 `signoff/gladrv.toml` (three planted faults caught: the header's gate on vss and the header's finger
-width by tile_rail_extracted, the dropped rewrite at the hold by logic_bench); 275 own tests passed.
+width by tile_rail_extracted, the dropped rewrite at the hold by logic_bench); 285 own tests passed.
 
 Block figures (schematic, the blocks' own benches in `benches/blocks.toml`, each datasheet names its
 runs): the regulator in `docs/regulator.md`, the canary tile, detector and the canary-against-DRV spread

@@ -24,20 +24,20 @@ notes. Open rows, with their reasons and best figures, are in `signoff/pending`.
 
 | row | limit | tt | ss | ff | sf | fs | view | run |
 |---|---|---|---|---|---|---|---|---|
-| retention (bits read back, checkerboard) | 256 of 256 | 256 (no mismatch); 233 (seed 1) | 240 (no mismatch) | - | - | - | schematic, tile extracted | outside CI: retain (tt: s3_tt0, st_mm; ss: n_ss of the last session); open |
-| retention_inverse (inverse pattern, tt) | 256 of 256 | 256 (no mismatch) | | | | | schematic | outside CI: retain, pattern 1 (n_tt1 of the last session); open: the rows' samples not run |
-| rail_margin (held rail - worst DRV) | 20 to 150 mV | 270.0 (no mismatch); 144.4 (seed 1, state a only) | 467.5 (no mismatch) | - | - | - | schematic | outside CI (s3_tt0, st_mm, n_ss); open (design review L1) |
-| array_leakage (held rail / 1.8 V) | at most 25 % | 22.0 (no mismatch); 23.6 (seed 1) | not settled | - | - | - | schematic | outside CI (s3_tt0, st_mm, n_ss); open |
-| wake_time (first right word after SLEEP low) | at most 3 us (ss) | 1.71 (no mismatch) | 2.31 (no mismatch, before the bridge fix) | | | | schematic | outside CI (s3_tt0, n_ss); open |
+| retention (bits read back, checkerboard) | 256 of 256 | 256 / no figure (calibration never ended: canary, L1 and L9) | 256 / 256 | 230 / 229 (rail under the worst DRV) | no figure (L7 check) / 256 | 234 / no figure (L7 check) | schematic, tile extracted | outside CI: retain, runs rr_tt, rs_ss, rs_ff, rs_sf, rs_fs (seeds 1 / 2); open |
+| retention_inverse (inverse pattern, tt) | 256 of 256 | 256 / no figure (as the checkerboard) | | | | | schematic, tile extracted | outside CI: retain, pattern 1, run rr_tt; open |
+| rail_margin (held rail - worst DRV) | 20 to 150 mV | 145.4 / - | 303.5 / 303.0 | -68.0 / -98.8 | - / 201.3 | -38.9 / - | schematic, tile extracted | outside CI (the runs above); open (design review L1) |
+| array_leakage (held rail / 1.8 V) | at most 25 % | 23.0 (23.9 inverse) / - | not settled (-2.4 / -12.2) | 18.5 / 18.0 | - / 23.8 | 25.1 / - | schematic, tile extracted | outside CI (the runs above); open |
+| wake_time (first right word after SLEEP low) | at most 3 us (ss) | 1.705 / - | **1.706 / 1.706** | no right word | - / 1.707 | no right word | schematic, tile extracted | outside CI (the runs above); met at ss outside CI, open while retain is outside CI |
 | standby_power (tt, 27 C) | at most 4 uW | **2.358** | | | | | schematic (tile extracted), logic at transistor level | CI, bench power (met) |
-| phase_margin (10 nA / 100 nA / 1 uA, lower of BOOST off and on) | at least 45 deg | 96.6 / 97.7 / 101.8 | 96.5 / 97.8 / 102.4 | 97.7 / 98.4 / 101.7 | 96.9 / 97.8 / 101.8 | 97.1 / 98.2 / 102.4 | schematic (tile extracted) | CI, bench pm (met) |
+| phase_margin (10 nA / 100 nA / 1 uA, lower of BOOST off and on) | at least 45 deg | 96.6 / 97.6 / 101.8 | 96.7 / 98.1 / 102.5 | 97.7 / 98.3 / 101.7 | 96.9 / 97.8 / 101.7 | 97.1 / 98.2 / 102.4 | schematic (tile extracted) | CI of b5dd26d, bench pm (met) |
 | startup (rail within 10 mV of its code from a supply ramp) | at most 10 us | 2.16 | 3.03 | 1.47 | 1.86 | 2.33 | schematic (tile extracted) | CI, bench startup (met) |
 | tile_rail_extracted (category 3's failure rail under a 10 us dwell: schematic / extracted, delta) | at most 15 mV | 435 / 430, 5 | 585 / 585, 0 | 280 / 265, 15 | 390 / 385, 5 | 445 / 435, 10 | extracted | CI, bench tile (met) |
-| model_agreement (seeds 1 / 2) | at most 20 mV | 0.85 / 0.60 | run failed / 19.55 | run failed / run failed | 0.07 / 0.49 | run failed / run failed | model against schematic | CI, bench model; open: five of ten runs ended in an error of the transistors' side (pending) |
+| model_agreement (seeds 1 / 2) | at most 20 mV | 0.87 / 0.99 | 1.08 / 19.48 | run failed (L3's false state at the first code step) / **20.15 (missed)** | 0.14 / 1.99 | 1.36 / 1.00 | model against schematic (tile extracted) | CI of b5dd26d, bench model; open (pending) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures of 1,271 checks, 0 unknown | | | | | RTL (Icarus) | CI, bench logic (met) |
 | flow_routed, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | 0 violations; setup slack 26.32 ns; hold slack 0.207 ns | | | | | routed logic, slow and fast Liberty, 5 % derate | CI, bench flow (met) |
-| entry_undershoot (the project's row, `benches/retain.toml`) | at most 10 mV | 5.07 (no mismatch); 90.3 (seed 1) | 4.16 (no mismatch) | - | - | - | schematic | outside CI (s3_tt0, st_mm, n_ss); open |
-| stretch: standby_current_fast (ff, 70 C) | at most 1 uA | | | 3.595 uA (6.47 uW; missed) | | | schematic, logic at transistor level | CI, bench power (printed only) |
+| entry_undershoot (the project's row, `benches/retain.toml`) | at most 10 mV | 46.8 / - | 12.2 / 0.1 | 15.5 / 0.1 | - / 16.1 | 16.1 / - | schematic, tile extracted | outside CI (the runs above); open |
+| stretch: standby_current_fast (ff, 70 C) | at most 1 uA | | | 3.623 uA (missed) | | | schematic, logic at transistor level | CI of b5dd26d, bench power (printed only) |
 | stretch: drv_tail_fit (seeds 1 / 2) | at most 10 mV | 6.36 / 11.94 | | | | | model against schematic Monte Carlo | CI, bench drvfit (printed only) |
 
 The canary tile's own configuration (`signoff/canary_tile.toml`) ended SIGNOFF PASS in CI: zero DRC
@@ -156,8 +156,11 @@ thousand of the domain's power.
 The rows not met, and the parts of the design still open, are in `signoff/pending` with their reasons
 and best figures; the review findings and their state in `docs/review.md`; each design failure met,
 with its cause and fix, in `docs/design-notes.md`. The main ones: the canaries do not track the DRV at
-ff and fs (L1), so retention and rail_margin cannot hold there; the whole-circuit bench retain runs
-outside CI for its cost (L5); with mismatch the first whole-circuit run at tt read whole columns wrong
-(before the bridge fix; its cause is being traced, design notes); the standby current at ff 70 C is
-over the stretch row's 1 uA.
+ff and fs (L1): retain lost 26 to 27 bits at ff and 22 at fs with the rail 39 to 99 mV under the worst
+DRV (a candidate tile that fits at the block level is on branch canary-l1, not integrated); the
+whole-circuit bench retain runs outside CI for its cost (L5); the canaries are decided at ngspice's
+default tolerances in the whole circuit (L9: at tt seed 2 the canary never failed its dwell); the
+entry undershoot is 12 to 47 mV with mismatch against the project's 10 mV; the standby current at ff
+70 C is over the stretch row's 1 uA. The read path's column errors under mismatch are gone since the
+precharge hold-off (design notes, Array).
 

@@ -354,7 +354,7 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
   Fix: retain's host deck forces a time point every 10 ns from 0 to 0.6 us (a marker source that
   drives only its own node; about 280 more points, some 40 CPU-seconds). The same seed then
   calibrated from 15 to a stop at 12, held 13 and read back 256 of 256 bits (scratch run ya).
-  Benches that start the whole circuit from a supply ramp (power, model) have no such points.
+  The model bench has the same points since (the model, below); the power bench has none.
 - **The calibration ran past the write window (tt, seed 2).** Category 3's static failure code was
   12, the run started at 14, and the 10 us dwell passed 12 and 11 as well; with four codes of 20 us
   allowed CAL_DONE had not come when the host began to write, and the run failed on it (scratch run
@@ -407,13 +407,19 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
   0.82 V rail; at tt seed 1 the staircase then read category 0 fail at 365 mV and pass at 345 mV. From
   time zero at 1e-16 C the same decks read CI's rails exactly. Both processes keep 1e-16 C from time
   zero.
-- **The calibration at ff seed 1 is thrown into a false state at its first code step (open, review L3).**
+- **The calibration at ff seed 1 was thrown into a false state at its first code step (review L3).**
   At 5.5 us (CODE to 5, switch off, bleed on) the rail went to 3.03 V and VTGT to -0.56 V and stayed
   there; the search walked to code 0 and ended in CAL_ERR (a private configuration of the bench, bench model, ff seed
   1; twice: with the default start and from time zero at 1e-16 C). The same deck run to 8 us only went
   through that step (rail 0.296 V at 7.9 us): the solver's step sequence decides it, as in L3's entry
-  cases. Fix: L3's (the VTGT filter capacitor, an entry clamp that cannot drag VTGT); the bench now
+  cases, although L3's repairs (the VTGT filter capacitor, the entry clamp) are built. The bench now
   names VTGT first ("VTGT at ... V at ... us (the rail at ... V), off 0.19 to 0.83 V (review L3)").
+  CI of b5dd26d met it again (VTGT 0.152 V at 5.89 us, the rail at 2.598 V). Copies of the run's
+  calibration deck (ff seed 1) with forced time points all calibrated to 0.304 V (CAL_DONE at 53.6 us):
+  every 10 ns over the supply ramp and the first code step (scratch run m2, 334 CPU-seconds), every 10 ns
+  over the ramp alone (mb, 327), every 20 ns over 5.3 to 6.5 us alone (ma, 303; CI's ff seed 2 without
+  them: 276). The state hangs on the step sequence, so each set of points only moves it; the bench keeps
+  the cheapest, the 20 ns points over the first code step, where the state arose.
 - **At ff the canary line misplaces category 3 by 16 mV (open).** ff seed 2: the dwell rails 237.5,
   213.8, 232.5, 277.5 mV for VCTRL 0, 40, 80, 120 mV are out of order (the cell's own DRV, not the
   header, decides; docs/canary.md); the line a VCTRL + b gives 261.1 mV for category 3 against its
