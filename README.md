@@ -52,14 +52,14 @@ patterns, the other corners checkerboard only) were made on the working tree of 
 | array_leakage (held rail / 1.8 V) | at most 25 % | 23.0 (23.9 inverse) / - | not settled (-2.4 / -12.2) | 18.5 / 18.0 | - / 23.8 | 25.1 / - | schematic, tile extracted | outside CI (the runs above); open |
 | wake_time (first right word after SLEEP low) | at most 3 us (ss) | 1.705 / - | **1.706 / 1.706** | no right word | - / 1.707 | no right word | schematic, tile extracted | outside CI (the runs above); met at ss outside CI, open while retain is outside CI |
 | standby_power (tt, 27 C) | at most 4 uW | **2.358** | | | | | schematic (tile extracted), logic at transistor level | CI, bench power (met) |
-| phase_margin (10 nA / 100 nA / 1 uA, lower of BOOST off and on) | at least 45 deg | 96.6 / 97.6 / 101.8 | 96.7 / 98.1 / 102.5 | 97.7 / 98.3 / 101.7 | 96.9 / 97.8 / 101.7 | 97.1 / 98.2 / 102.4 | schematic (tile extracted) | CI of b5dd26d, bench pm (met) |
+| phase_margin (10 nA / 100 nA / 1 uA, lower of BOOST off and on) | at least 45 deg | 96.6 / 97.6 / 101.8 | 96.7 / 98.1 / 102.5 | 97.7 / 98.3 / 101.7 | 96.9 / 97.8 / 101.7 | 97.1 / 98.2 / 102.4 | schematic (tile extracted) | CI of 1e08aea, bench pm (met) |
 | startup (rail within 10 mV of its code from a supply ramp) | at most 10 us | 2.16 | 3.03 | 1.47 | 1.86 | 2.33 | schematic (tile extracted) | CI, bench startup (met) |
 | tile_rail_extracted (category 3's failure rail under a 10 us dwell: schematic / extracted, delta) | at most 15 mV | 435 / 430, 5 | 585 / 585, 0 | 280 / 265, 15 | 390 / 385, 5 | 445 / 435, 10 | extracted | CI, bench tile (met) |
-| model_agreement (seeds 1 / 2) | at most 20 mV | 0.87 / 0.99 | 1.08 / 19.48 | run failed (L3's false state at the first code step) / **20.15 (missed)** | 0.14 / 1.99 | 1.36 / 1.00 | model against schematic (tile extracted) | CI of b5dd26d, bench model; open (pending) |
+| model_agreement (seeds 1 / 2) | at most 20 mV | 0.86 / 0.89 | 1.08 / 19.40 | 0.72 / **20.19 (missed)** | 0.14 / 2.00 | 0.86 / 1.00 | model against schematic (tile extracted) | CI of 1e08aea, bench model; open (pending) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures of 1,271 checks, 0 unknown | | | | | RTL (Icarus) | CI, bench logic (met) |
 | flow_routed, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | 0 violations; setup slack 26.32 ns; hold slack 0.207 ns | | | | | routed logic, slow and fast Liberty, 5 % derate | CI, bench flow (met) |
 | entry_undershoot (the project's row, `benches/retain.toml`) | at most 10 mV | 46.8 / - | 12.2 / 0.1 | 15.5 / 0.1 | - / 16.1 | 16.1 / - | schematic, tile extracted | outside CI (the runs above); open |
-| stretch: standby_current_fast (ff, 70 C) | at most 1 uA | | | 3.623 uA (missed) | | | schematic, logic at transistor level | CI of b5dd26d, bench power (printed only) |
+| stretch: standby_current_fast (ff, 70 C) | at most 1 uA | | | 3.623 uA (missed) | | | schematic, logic at transistor level | CI of 1e08aea, bench power (printed only) |
 | stretch: drv_tail_fit (seeds 1 / 2) | at most 10 mV | 6.36 / 11.94 | | | | | model against schematic Monte Carlo | CI, bench drvfit (printed only) |
 
 The rail of a retain run (`docs/retain_rail.png`, made by `docs/retain_plot.tcl` from run s3_tt0: tt,
@@ -84,15 +84,14 @@ seconds in CI's run (a machine loaded with other work, which inflates them), and
 | logic | under 0.1 | 1, and 1 for the logic fault | CI |
 | flow | about 11 (7 minutes of wall time on two cores) | 1 | CI |
 | power | 10.6 at tt (whole circuit 6.4, logic alone 4.2) | 2 (tt, ff) | CI |
-| model | 7.7 to 11.7 in CI of b5dd26d (tt seed 1: single cells 0.5, canary staircase 2.4, calibration 5.9) | 10 (5 corners x 2 seeds) | CI |
+| model | 8.4 to 12.8 in CI of 1e08aea (7.7 to 11.7 in CI of b5dd26d, before the forced time points; tt seed 1 there: single cells 0.5, canary staircase 2.4, calibration 5.9) | 10 (5 corners x 2 seeds) | CI |
 | drvfit | about 8.5 | 2 | CI |
 | retain | 17 to 23 with mismatch on a loaded machine (static sweeps 4 to 9.5, transient 13 to 17.5; runs rr_tt, rs_*: tt seed 1 4.8 + 14.1) | 12 for the rows | outside CI |
 | standby | about 33 a transient, two a corner (s3_standby) | 10 for its rows | outside CI |
 
-CI's run of commit b5dd26d on a clean clone with an empty HOME (`.ci/run`) took 2,746 s of wall time on
-8 cores shared with other work (two to three whole-circuit runs of retain and the model beside it for
-part of the time), and 190 CPU-minutes (user and system time of the whole run, GNU time): within CI's
-200, with little to spare (the model bench alone about 100). It ended
+CI's run of commit 1e08aea on a clean clone with an empty HOME (`.ci/run`) took 2,837 s of wall time on
+8 cores, and 196 CPU-minutes (user and system time of the whole run, GNU time): within CI's 200, with
+little to spare (the model bench alone about 106; CI of b5dd26d: 2,746 s and 190 CPU-minutes). It ended
 SIGNOFF PASS for `signoff/canary_tile.toml` (its layout fault caught by LVS) and SIGNOFF OPEN for
 `signoff/gladrv.toml` (three planted faults caught: the header's gate on vss and the header's finger
 width by tile_rail_extracted, the dropped rewrite at the hold by logic_bench); 285 own tests passed.

@@ -155,10 +155,12 @@ the other way whatever NMOS current it is set against, and the NMOS's leakage is
 | header 2/0.15 on vctrl into its twin pfet diode (a Vt-neutral level shift) | static rails within 68 mV of the DRV estimates over the five corners (category 3) | in the dwell no category failed down to 0.16 V (tt): a full-swing '1' below its DRV drifts on leakage for far longer than 10 us (item 14) |
 | both storage nodes written to vvc, then released | fails where the cell stops regenerating within 10 us (tt: 220 mV, categories bunched) | follows the cell's speed, not its DRV; the side it regenerates to is the release's kick and the mismatch (item 15) |
 | a copy of the failing node: a pull-up leaking at a fixed Vsg from a level shift against a pull-down on at the rail; its mirror for sf | static trips 85, 73, 78, 66 mV over the DRV estimates at tt, ss, ff, fs (19 mV end to end); the mirror trips at sf only (125 to 275 mV) | the kill that must collapse the canary when a copy trips lost at fs, and the copy's currents at ss 0 C are a few pA (item 16) |
+| the same copies built out into a tile (branch `canary-l1`, `docs/canary_l1.md` there): a decision k = y OR NOT z on vddr cuts an 8 um header on vvc against a series sink, an lvt kill on q for ff | category 3's dwell spread 13.1 to 102.6 mV over the ten spread runs: c = 3, G = 2 fits (0, 110] everywhere, at the canary tolerances | at ss 0 C the copies are too slow for the dwell and the header's knee, sized to land there, fails the canary; at the defaults the dwell rail moved four codes (tt seed 1); not integrated (layout, LVS, tile bench, model, whole circuit) |
 
-The last is the way on: the copy's decision tracks the DRV statically at all five corners with its
-mirror, and what it lacks (a kill strong at fs, speed at ss 0 C, the dwell) is circuit work, not a
-change of architecture.
+The copies are the way on: their decision tracks the DRV statically at all five corners, and the
+tile built from them fits the rail_margin window at the block level; what it still lacks (speed at ss
+0 C within the dwell, a clean read at the failing code, a decision that holds at the whole circuit's
+tolerances) is circuit work, not a change of architecture.
 
 ## Plot
 

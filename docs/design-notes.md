@@ -414,7 +414,8 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
   through that step (rail 0.296 V at 7.9 us): the solver's step sequence decides it, as in L3's entry
   cases, although L3's repairs (the VTGT filter capacitor, the entry clamp) are built. The bench now
   names VTGT first ("VTGT at ... V at ... us (the rail at ... V), off 0.19 to 0.83 V (review L3)").
-  CI of b5dd26d met it again (VTGT 0.152 V at 5.89 us, the rail at 2.598 V). Copies of the run's
+  CI of b5dd26d met it again (VTGT 0.152 V at 5.89 us, the rail at 2.598 V); CI of 1e08aea, with the
+  points below, gave agree_mv 0.72 mV there. Copies of the run's
   calibration deck (ff seed 1) with forced time points all calibrated to 0.304 V (CAL_DONE at 53.6 us):
   every 10 ns over the supply ramp and the first code step (scratch run m2, 334 CPU-seconds), every 10 ns
   over the ramp alone (mb, 327), every 20 ns over 5.3 to 6.5 us alone (ma, 303; CI's ff seed 2 without

@@ -42,7 +42,7 @@ that closes it and its state after this round. Figures name their run; all are s
 |---|---|---|---|
 | L1 | the canaries measure the header's PMOS threshold, not the array's DRV | a table at 5 corners x 2 seeds of each category's dwell failure rail against the worst DRV of the same instance; rail_margin met at every corner in CI | open: the table is built (`docs/canary.md`, bench `spread`, 10 runs): no category and guard fits at all ten; four sink designs tried and recorded (design notes, canary items 13 to 16); rail_margin and retention stay in `signoff/pending` This round: the whole circuit with mismatch (retain, runs rs_ff, rs_fs) held the rail 39 to 99 mV under the worst DRV at ff and fs and lost 22 to 27 bits; a candidate tile from copies of the array cell's failing nodes fits c = 3, G = 2 at all ten spread runs at the block level (branch canary-l1, not integrated; design notes, canary item 23). |
 | L2 | standby tests the canary differently from calibration | a standby bench over five strobes at every corner: no raise at the chosen c and G, one raise then none at G = 0 | closed at tt, open at the other corners: the standby bench (`benches/standby.toml`, outside CI) at tt, no mismatch, schematic (run s3_standby): G = 1, no code raise over five strobes; G = 0, exactly one raise and then none; its earlier lost CWR and STROBE pulses came from the bridges' UNKNOWN band (double clocks; fixed, design notes); ss, ff, sf, fs not run (about 66 CPU-minutes a run, two runs a corner) |
-| L3 | the tap-mux output leaves its range at standby entry | the failing cases enter cleanly; the entry bench with the SW_N and BLEED edges skewed 1 ns both ways | closed for what was run: MIM filters on VTGT and VSTOP, no .nodeset and no operating point in the whole circuit, VTGT checked in every retain run (0.19 to 0.83 V after reset); the entry bench at tt with BLEED 1 ns after and before SW_N: undershoot 5.17 and 5.26 mV; the retain runs of the README (no mismatch, every corner, both patterns at tt) enter cleanly; the first session's failing cases with mismatch (ss seed 1) were not re-run, as retain's mismatch runs are outside CI This round: false states outside entry: a supply ramp in 300 ns steps threw the string's taps off (retain, tt seed 1; fixed by forced time points over the ramp), and the model bench's calibration at ff seed 1 went to a 3.03 V rail with VTGT at -0.56 V at its first code step (open); both caught by the VTGT check. |
+| L3 | the tap-mux output leaves its range at standby entry | the failing cases enter cleanly; the entry bench with the SW_N and BLEED edges skewed 1 ns both ways | closed for what was run: MIM filters on VTGT and VSTOP, no .nodeset and no operating point in the whole circuit, VTGT checked in every retain run (0.19 to 0.83 V after reset); the entry bench at tt with BLEED 1 ns after and before SW_N: undershoot 5.17 and 5.26 mV; the retain runs of the README (no mismatch, every corner, both patterns at tt) enter cleanly; the first session's failing cases with mismatch (ss seed 1) were not re-run, as retain's mismatch runs are outside CI This round: false states outside entry: a supply ramp in 300 ns steps threw the string's taps off (retain, tt seed 1; fixed by forced time points over the ramp), and the model bench's calibration at ff seed 1 went to a 3.03 V rail with VTGT at -0.56 V at its first code step (forced time points over that step since; CI of 1e08aea gave a figure there); both caught by the VTGT check, and both hang on the step sequence rather than on the circuit. |
 | L4 | the DC part of retain can hang | every retain run ends within its minutes | closed for what was run: no co-simulated logic in the static sweeps; the static sweeps now stop at each state's first loss and end in 3 to 4 CPU-minutes at tt, with and without mismatch (design notes); retain stays outside CI for its cost (L5), so CI does not show it |
 | L5 | retain costs too much for CI | CPU-minutes of each bench and CI's wall time in the README; CI green | open, out of CI's budget: the static sweeps now stop at each state's first loss (3.5 CPU-minutes with mismatch, over 13 before) and CLK_AO has no breakpoints, but the transient still costs about 13 CPU-minutes (24 ms a Newton iteration for 18,135 equations, about 6 iterations a time point, 400 to 500 points a microsecond while the array is read and written): about 17 CPU-minutes a run, the twelve runs of the rows about 200, CI's whole budget; retain runs outside CI (`benches/retain.toml`, `make retain-rows`), attempts in the design notes This round: runs with the rows' samples cost 17 to 23 CPU-minutes on a loaded machine; device bypass saved 13 % and smooth host edges were not usable (design notes, attempts 7 and 8). |
 | L6 | the power row has no figure | standby_power met in CI at tt; standby_current_fast printed at ff | in CI: the command bench `power` (the whole circuit with the co-simulated logic over one strobe period, and the synthesised logic alone at transistor level in two stretches checked against its gate-level run) runs at tt and ff; before CI, runs of the bench gave 2.358 uW at tt (row met) and 3.62 uA at ff (the stretch row's 1 uA missed), 8.3 and 9.7 CPU-minutes (schematic, no mismatch); CI's figures in the README |
