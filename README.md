@@ -89,7 +89,8 @@ seconds in CI's run (a machine loaded with other work, which inflates them), and
 | retain | 17 to 23 with mismatch on a loaded machine (static sweeps 4 to 9.5, transient 13 to 17.5; runs rr_tt, rs_*: tt seed 1 4.8 + 14.1) | 12 for the rows | outside CI |
 | standby | about 33 a transient, two a corner (s3_standby) | 10 for its rows | outside CI |
 
-CI's run of commit 1e08aea on a clean clone with an empty HOME (`.ci/run`) took 2,837 s of wall time on
+CI's run of commit 1e08aea on a clean clone with an empty HOME (`.ci/run`; the commits after it change
+documents and the open items' wording only) took 2,837 s of wall time on
 8 cores, and 196 CPU-minutes (user and system time of the whole run, GNU time): within CI's 200, with
 little to spare (the model bench alone about 106; CI of b5dd26d: 2,746 s and 190 CPU-minutes). It ended
 SIGNOFF PASS for `signoff/canary_tile.toml` (its layout fault caught by LVS) and SIGNOFF OPEN for
