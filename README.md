@@ -62,7 +62,7 @@ patterns, the other corners checkerboard only) were made on the working tree of 
 | stretch: standby_current_fast (ff, 70 C) | at most 1 uA | | | 3.623 uA (missed) | | | schematic, logic at transistor level | CI of 1e08aea, bench power (printed only) |
 | stretch: drv_tail_fit (seeds 1 / 2) | at most 10 mV | 6.36 / 11.94 | | | | | model against schematic Monte Carlo | CI, bench drvfit (printed only) |
 
-The rail of a retain run (`docs/retain_rail.png`, made by `docs/retain_plot.tcl` from run s3_tt0: tt,
+The rail of a retain run (`docs/retain_rail.png`, made by `docs/retain_plot.tcl` from run s3_tt0, before the precharge hold-off and the forced time points: tt,
 no mismatch, checkerboard, category 3, guard 1; schematic, tile extracted): the supply ramp and reset
 (the rail at 1.45 V, held by the follower, until 3.2 us: the co-simulated logic's outputs start at 0
 and the switch's enable, 1 from time zero, makes no event; open in `signoff/pending`), the switch on at
