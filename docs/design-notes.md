@@ -369,6 +369,17 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
   stayed at 31 and the rail at VDD), cause not found, so its count of time points says nothing;
   not pursued. XSPICE's own step tolerance (no xtrtol) costs more: seed 1's transient
   took over 1,300 CPU-seconds against 1,040 (runs yb and ya, the same load), so xtrtol = 7 stays.
+- **With the rows' samples retain still fails in three ways (open; runs rr_tt, rs_sf, rs_fs of this
+  session, schematic, tile extracted).** (1) tt seed 2: category 3's static failure rail was 444 mV
+  (start code 14), but in the whole circuit its canary passed every 10 us dwell down to code 8
+  (358 mV), 22 mV over the worst DRV, and CAL_DONE had not come by the write window: the first-cut
+  canary decided at ngspice's defaults (review L1 with L9; the model bench's staircase at the canary tolerances put
+  that seed's category 3 dwell rail at 422.5 mV). (2) sf seed 1 and fs seed 2: the worst cell kept its
+  state over its check sweep (review L7's second figure), so the static part failed; cause not looked
+  into. (3) ff both seeds and fs seed 1: calibration stopped 39 to 99 mV under the worst DRV and 22 to
+  27 bits were lost (review L1). The forced time points differ between the two whole-circuit decks
+  (retain: supply ramp and wake; model: first code step), each where a false state was met; neither
+  deck has been run with the other's.
 
 ## The model
 
