@@ -372,7 +372,7 @@ Figures here are schematic, from `signoff sim` at tt (the run named with each).
 - **With the rows' samples retain still fails in three ways (open; runs rr_tt, rs_sf, rs_fs of this
   session, schematic, tile extracted).** (1) tt seed 2: category 3's static failure rail was 444 mV
   (start code 14), but in the whole circuit its canary passed every 10 us dwell down to code 8
-  (358 mV), 22 mV over the worst DRV, and CAL_DONE had not come by the write window: the first-cut
+  (358 mV), 22 mV over the worst DRV, and CAL_DONE had not come by the write window; the likely cause (not shown in this run) is the first-cut
   canary decided at ngspice's defaults (review L1 with L9; the model bench's staircase at the canary tolerances put
   that seed's category 3 dwell rail at 422.5 mV). (2) sf seed 1 and fs seed 2: the worst cell kept its
   state over its check sweep (review L7's second figure), so the static part failed; cause not looked
