@@ -4,8 +4,11 @@
 
 namespace eval tile {}
 
-# Read one ngspice log of the tile bench: the measures dq_T_K and vr_T_K (T: s or e, K: the code's
-# index) as a dict. Fails on a missing log, any error line, a log without the deck's end marker.
+# Read one ngspice log of the tile bench: the measures dq_T_K and vr_T_K (T: the tile, s or e for
+# schematic or extracted, then its category 0 to 3; K: the code's index) as a dict. Fails on a
+# missing log, any error line, a log without the deck's end marker. A homotopy of the operating point
+# that failed ("Dynamic gmin stepping failed", "True gmin stepping failed") is not an error when a
+# later one of ngspice's methods completed ("... stepping completed"): the operating point was found.
 proc tile::read_log {path {marker tile_deck_end}} {
     if {![file readable $path]} { error "no log $path" }
     set f [open $path r]
@@ -13,17 +16,27 @@ proc tile::read_log {path {marker tile_deck_end}} {
     close $f
     set bad {}
     set seen 0
+    set gmin_open {}   ;# homotopies that failed, until a later one completes
     set vals [dict create]
     foreach line [split $text \n] {
         set l [string trim $line]
         if {$l eq $marker} { set seen 1; continue }
+        if {[regexp -nocase {^note: (dynamic gmin|true gmin|spice3 gmin|source) stepping completed$} $l]} {
+            set gmin_open {}
+            continue
+        }
+        if {[regexp -nocase {^warning: (dynamic gmin|true gmin|spice3 gmin|source) stepping failed$} $l]} {
+            lappend gmin_open $l
+            continue
+        }
         if {[regexp -nocase {error|failed|aborted|timestep too small|fatal|singular matrix} $l]} {
             lappend bad $l
         }
-        if {[regexp {^(dq|vr)_([se])_([0-9]+)\s*=\s*(\S+)} $l -> kind tag k v]} {
+        if {[regexp {^(dq|vr)_([se][0-3])_([0-9]+)\s*=\s*(\S+)} $l -> kind tag k v]} {
             dict set vals ${kind}_${tag}_$k $v
         }
     }
+    if {[llength $gmin_open]} { lappend bad "[lindex $gmin_open 0] (no later method completed)" }
     if {[llength $bad]} { error "[file tail $path]: [lindex $bad 0]" }
     if {!$seen} { error "[file tail $path]: the run did not reach its end" }
     return $vals
@@ -44,14 +57,49 @@ proc tile::first_fail {vals tag n thr} {
     return -1
 }
 
-# The failure rail from the fine staircase: fine is its list of rails (n_lead codes above the last
-# passing code, that code, then the fine steps), k its first failing index (-1: none), coarse the
-# failing code's rail of the coarse staircase. A failure at or above the last passing code is an
-# unsettled result and fails.
+# The failure rail from a refinement's staircase: fine is its list of rails (n_lead codes above the
+# last passing rail, that rail, then the finer steps), k its first failing index (-1: none), coarse
+# the failure rail found before it, which stands when no finer step fails. A failure at or above the
+# last passing rail is an unsettled result and fails.
 proc tile::rail {fine k n_lead coarse} {
     if {$k >= 0 && $k <= $n_lead} {
         error "failed at or above its last passing code when re-run (unsettled)"
     }
     if {$k < 0} { return $coarse }
     return [lindex $fine $k]
+}
+
+# A refinement's staircase: n_lead 20 mV codes (step) above the last passing rail vp, vp itself, then
+# n_fine steps of dv below it. Rails rounded to 0.1 mV.
+proc tile::staircase {vp n_lead step dv n_fine} {
+    foreach x [list $vp $step $dv] {
+        if {![string is double -strict $x] || $x <= 0} { error "staircase: not a positive rail or step: $x" }
+    }
+    set l {}
+    for {set i $n_lead} {$i >= 1} {incr i -1} { lappend l [format %.4f [expr {$vp + $i*$step}]] }
+    lappend l [format %.4f $vp]
+    for {set i 1} {$i <= $n_fine} {incr i} { lappend l [format %.4f [expr {$vp - $i*$dv}]] }
+    return $l
+}
+
+# The worst category: the key of the largest value in a dict category -> |delta|; of equal values,
+# the first in the dict's order. Every value must be a number; an empty dict fails.
+proc tile::worst {deltas} {
+    if {[dict size $deltas] == 0} { error "no category to compare" }
+    set w {}
+    dict for {c d} $deltas {
+        if {![string is double -strict $d]} { error "delta of category $c is not a number: $d" }
+        if {$w eq {} || $d > [dict get $deltas $w]} { set w $c }
+    }
+    return $w
+}
+
+# What a walk's result asks (k: its first failing index, -1 when none; lead: the passing codes a
+# walk needs above its failure): "done", "up" (it failed within its first lead codes: start higher)
+# or "down" (it never failed: start lower).
+proc tile::walk_move {k lead} {
+    if {![string is integer -strict $k] || $k < -1} { error "walk: not a code index: $k" }
+    if {$k < 0} { return down }
+    if {$k < $lead} { return up }
+    return done
 }
