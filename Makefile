@@ -9,6 +9,9 @@ XSCHEMRC     := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LIB_TT       := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS        := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETS    := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+# the drawn cells: their LVS netlists leave out what the schematic marks lvs_ignore (wire loads)
+DRAWN        := canary_tile
+LVS_NETS     := $(addprefix build/cells/lvs/,$(addsuffix .spice,$(DRAWN)))
 RTL          := rtl/ctrl.sv rtl/memctl.sv rtl/gladrv_logic.sv
 CONFIGS      := $(wildcard signoff/*.toml)
 SIGNOFF_CFGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -25,8 +28,9 @@ all: netlist rtl synth layout
 
 include layout/Makefile.inc
 
-# ---- leaf cells: xschem schematics to SPICE subcircuits ----
-netlist: $(CELL_NETS)
+# ---- leaf cells: xschem schematics to SPICE subcircuits; for a drawn cell also its LVS netlist, with
+# the parts marked lvs_ignore=open (estimated wire loads, no devices) left out ----
+netlist: $(CELL_NETS) $(LVS_NETS)
 
 build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/cells $(HOME)/.xschem
@@ -34,6 +38,13 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	  -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ && grep -qi '^\.ends' $@ \
 	  || { echo "netlist of $* is missing or cut short: $@"; rm -f $@; exit 1; }
+
+build/cells/lvs/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/cells/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' \
+	  -o build/cells/lvs -N $*.spice $< >build/cells/lvs/$*.log 2>&1 || { cat build/cells/lvs/$*.log; exit 1; }
+	@grep -qi '^\.subckt $* ' $@ && grep -qi '^\.ends' $@ \
+	  || { echo "LVS netlist of $* is missing or cut short: $@"; rm -f $@; exit 1; }
 
 # ---- logic: compiled for ngspice's d_cosim (Icarus), with the kit's functional cell models ----
 rtl: build/rtl/gladrv_logic.vvp

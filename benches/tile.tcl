@@ -4,8 +4,8 @@
 # A command bench (cell canary_tile), run once a corner. It writes plain ngspice decks into the run
 # folder ($SIGNOFF_DIR) that include $SIGNOFF_HEADER (models, corner, seed) and the two tiles: the
 # extracted layout ($SIGNOFF_NETLIST, subcircuit canary_tile) and the schematic
-# (build/cells/canary_tile.spice, the leaf's simulation netlist, copied into the run folder with its
-# subcircuit renamed canary_tile_sch). Each deck holds eight tiles: the schematic tile and the
+# (build/cells/canary_tile.spice, the leaf's simulation netlist with its estimated wire loads, copied
+# into the run folder with its subcircuit renamed canary_tile_sch). Each deck holds eight tiles: the schematic tile and the
 # extracted tile in each category, each on its own rail; as in the canary bank, the four tiles of one
 # kind share their write drivers and sink bias.
 #

@@ -340,3 +340,69 @@ C {devices/lab_pin.sym} 2370 630 0 1 {name=l238 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 2370 600 0 1 {name=l239 sig_type=std_logic lab=vddr}
 C {devices/lab_pin.sym} 2330 600 0 0 {name=l240 sig_type=std_logic lab=cwr_n}
 T {dummy of M7 on qb (source and drain on qb, never conducts): matches M7's kick from cwr_n and its n-well junction, so q and qb move alike at a write's release} 2420 590 0 0 0.2 0.2 {}
+T {wire loads of the drawn tile on vvc, q and qb: Magic's capacitance extraction of layout/canary_tile.tcl (tile bench, signoff/canary_tile.toml), each coupling of 0.1 fF or more, rounded to 0.1 fF (about 12.4 fF on vvc, 3.1 on q, 3.7 on qb);} 0 900 0 0 0.25 0.25 {}
+T {they are wires, not devices: lvs_ignore=open leaves them out of the LVS netlist (make netlist writes it with lvs_ignore set). Redraw the tile, take them again.} 0 930 0 0 0.25 0.25 {}
+C {devices/capa.sym} 40 1050 0 0 {name=CWVVC0 m=1 value=5.1f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 40 1020 0 0 {name=l300 sig_type=std_logic lab=vvc}
+C {devices/lab_pin.sym} 40 1080 0 0 {name=l301 sig_type=std_logic lab=vddr}
+T {vvc to vddr: the centre cell's supply strap beside the vddr rails} 55 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 190 1050 0 0 {name=CWVVC1 m=1 value=4.5f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 190 1020 0 0 {name=l302 sig_type=std_logic lab=vvc}
+C {devices/lab_pin.sym} 190 1080 0 0 {name=l303 sig_type=std_logic lab=vss}
+T {vvc to vss} 205 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 340 1050 0 0 {name=CWVVC2 m=1 value=0.8f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 340 1020 0 0 {name=l304 sig_type=std_logic lab=vvc}
+C {devices/lab_pin.sym} 340 1080 0 0 {name=l305 sig_type=std_logic lab=vbn}
+T {vvc to vbn: the sinks' gate line} 355 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 490 1050 0 0 {name=CWVVC3 m=1 value=0.7f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 490 1020 0 0 {name=l306 sig_type=std_logic lab=vvc}
+C {devices/lab_pin.sym} 490 1080 0 0 {name=l307 sig_type=std_logic lab=cwr}
+T {vvc to cwr: the write word line} 505 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 640 1050 0 0 {name=CWVVC4 m=1 value=0.4f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 640 1020 0 0 {name=l308 sig_type=std_logic lab=vvc}
+C {devices/lab_pin.sym} 640 1080 0 0 {name=l309 sig_type=std_logic lab=cwr_n}
+T {vvc to cwr_n} 655 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 790 1050 0 0 {name=CWVVC5 m=1 value=0.3f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 790 1020 0 0 {name=l310 sig_type=std_logic lab=vvc}
+C {devices/lab_pin.sym} 790 1080 0 0 {name=l311 sig_type=std_logic lab=vctrl}
+T {vvc to vctrl: the header's gate} 805 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 940 1050 0 0 {name=CWQ0 m=1 value=1.1f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 940 1020 0 0 {name=l312 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 940 1080 0 0 {name=l313 sig_type=std_logic lab=qb}
+T {q to qb: the cross-coupled pair's straps} 955 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1090 1050 0 0 {name=CWQ1 m=1 value=1.0f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 1090 1020 0 0 {name=l314 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1090 1080 0 0 {name=l315 sig_type=std_logic lab=vss}
+T {q to vss} 1105 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1240 1050 0 0 {name=CWQ2 m=1 value=0.5f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 1240 1020 0 0 {name=l316 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1240 1080 0 0 {name=l317 sig_type=std_logic lab=vddr}
+T {q to vddr} 1255 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1390 1050 0 0 {name=CWQ3 m=1 value=0.3f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 1390 1020 0 0 {name=l318 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1390 1080 0 0 {name=l319 sig_type=std_logic lab=vvc}
+T {q to vvc} 1405 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1540 1050 0 0 {name=CWQ4 m=1 value=0.2f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 1540 1020 0 0 {name=l320 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1540 1080 0 0 {name=l321 sig_type=std_logic lab=cwr}
+T {q to cwr} 1555 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1690 1050 0 0 {name=CWQB0 m=1 value=1.4f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 1690 1020 0 0 {name=l322 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1690 1080 0 0 {name=l323 sig_type=std_logic lab=vss}
+T {qb to vss} 1705 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1840 1050 0 0 {name=CWQB1 m=1 value=0.7f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 1840 1020 0 0 {name=l324 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1840 1080 0 0 {name=l325 sig_type=std_logic lab=vddr}
+T {qb to vddr} 1855 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1990 1050 0 0 {name=CWQB2 m=1 value=0.3f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 1990 1020 0 0 {name=l326 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1990 1080 0 0 {name=l327 sig_type=std_logic lab=vvc}
+T {qb to vvc} 2005 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2140 1050 0 0 {name=CWQB3 m=1 value=0.1f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 2140 1020 0 0 {name=l328 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 2140 1080 0 0 {name=l329 sig_type=std_logic lab=cwr}
+T {qb to cwr} 2155 1095 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2290 1050 0 0 {name=CWQB4 m=1 value=0.1f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 2290 1020 0 0 {name=l330 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 2290 1080 0 0 {name=l331 sig_type=std_logic lab=cwr_n}
+T {qb to cwr_n} 2305 1095 0 0 0.15 0.15 {}
