@@ -48,7 +48,7 @@ errors (Magic and KLayout), an LVS match and its row tile_rail_alone met (the de
 | port | dir | meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; the retention domain is everything on VDD and VREF |
-| VREF | in | 0.9 V reference; feeds the DAC string only (0.45 uA) |
+| VREF | in | 0.9 V reference; feeds the DAC string only (0.44 to 0.60 uA over the corners, 0.51 uA at tt) |
 | VDDR | analog out | the array rail, brought out for measurement; no load outside |
 | CLK | in | host clock (10 MHz in the benches); may stop in standby |
 | EN, WE, A[3:0], D[15:0] / Q[15:0] | in / out | one 16-bit word a row; a read's Q is valid after the next rising CLK |
