@@ -6,8 +6,8 @@
 # extracted layout ($SIGNOFF_NETLIST, subcircuit canary_tile) and the schematic
 # (build/cells/canary_tile.spice, the leaf's simulation netlist with its estimated wire loads, copied
 # into the run folder with its subcircuit renamed canary_tile_sch). Each deck holds eight tiles: the schematic tile and the
-# extracted tile in each category, each on its own rail; as in the canary bank, the four tiles of one
-# kind share their write drivers and sink bias.
+# extracted tile in each category, each on its own rail and sink bias; as in the canary bank, the four
+# tiles of one kind share their write drivers.
 #
 # Calibration's sequence, as in benches/canary_dwell.sp: the rail walks down 20 mV codes; at each
 # code 2 us of settling, cwr high for 1 us (the canary written to '1'), a 10 us dwell, and the canary
@@ -27,15 +27,18 @@
 # schematic|); then delta_mv, the worst of the four, with rail_sch_mv, rail_ext_mv and worst_cat of
 # that category; and the CPU seconds of each process. Fails (exit 1, with the reason) on an ngspice
 # error, a missing log, end marker or measure; a tile that fails at the bracket's first step or never
-# fails in it; a tile whose three walks find no failure with two passing codes above it; or a tile
-# that fails in process 3 or 4 at or above the rail it passed before (an unsettled result).
+# fails in it; a tile whose three walks find no failure with a passing code above it; or a tile that
+# fails in process 3 or 4 at its lead code, 20 mV above the rail it passed before (an unsettled
+# result). A tile that fails there at that rail itself, which it passed by a hair before, fails at
+# that rail.
 #
-# Stimulus (as the canary bank): each rail through 10 Ohm with 200 ns edges; cwr and cwr_n from a kit
-# buffer and inverter driven by 1 ns logic edges, one pair for the four tiles of each kind; vctrl of
-# category 0 on vss, of categories 1 to 3 at 40, 80, 120 mV through the DAC string's source
+# Stimulus: each rail through 10 Ohm with 200 ns edges; cwr and cwr_n from a kit buffer and inverter
+# driven by 1 ns logic edges, one pair for the four tiles of each kind (as in the canary bank); vctrl
+# of category 0 on vss, of categories 1 to 3 at 40, 80, 120 mV through the DAC string's source
 # resistance at taps 2, 4, 6 (75, 144, 205 kOhm: 45 units of 39.4 kOhm); vbn from a diode-connected
-# nfet_01v8 W=0.5 L=4 fed 5 nA (the regulator's bias does this in the IP), one for the four tiles of
-# each kind. Tolerances of the canary benches (every deck but the bracket): reltol 1e-4, abstol
+# nfet_01v8 W=0.5 L=4 fed 5 nA (the regulator's bias does this in the IP), one for each tile: the
+# tiles walk different staircases, and a shared vbn would carry one tile's collapse into another's
+# sink (in the IP the four share one rail). Tolerances of the canary benches (every deck but the bracket): reltol 1e-4, abstol
 # 1e-15, chgtol 1e-17; the KLU solver.
 #
 # TILE_SCHEMATIC, if set, names another schematic netlist of the tile (a private run's own netlist).
@@ -61,7 +64,7 @@ set n_bracket  11      ;# 0.76 V down to 0.16 V
 set v_step     0.02    ;# a code
 set n_walk     5       ;# codes a walk: one above the bracket's last pass, it, and three below
 set n_lead_walk 1      ;# passing codes a walk needs above its first failure
-set v_move_up  0.06    ;# a walk that fails too soon starts again three codes higher
+set v_move_up  0.06    ;# a walk that fails at its first code starts again three codes higher
 set n_walks    3       ;# walk processes at most
 set n_lead     1       ;# codes above the last passing rail that lead into each refinement
 set fine_steps {0.005 3 0.001 4}   ;# refinements: step (V) and number of steps below the last pass
@@ -115,14 +118,11 @@ close $f
 set tags {}
 foreach kind {s e} { foreach {c -} $cats { lappend tags $kind$c } }
 
-# ---- the drivers and bias of the four tiles of one kind ----
+# ---- the write drivers of the four tiles of one kind ----
 proc kind_block {kind} {
-    set b "* kind $kind: write pair and sink bias shared by its four tiles, as in the canary bank\n"
+    set b "* kind $kind: write pair shared by its four tiles, as in the canary bank\n"
     append b "xbw_$kind cwr_l 0 0 vdd vdd cwr_$kind sky130_fd_sc_hd__buf_2\n"
     append b "xiw_$kind cwr_l 0 0 vdd vdd cwrn_$kind sky130_fd_sc_hd__inv_2\n"
-    append b "ib_$kind vdd vbn_$kind 5n\n"
-    append b "xmb_$kind vbn_$kind vbn_$kind 0 0 sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145"
-    append b " pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1\n"
     return $b
 }
 # ---- one tile on its own staircase (a list of code voltages) ----
@@ -149,7 +149,11 @@ proc tile_block {tag codes} {
         set gate vctrl_$tag
         append b "vc_$tag vcs_$tag 0 $vc\nrc_$tag vcs_$tag vctrl_$tag $rc\n"
     }
-    append b "x$tag vddr_$tag $gate vbn_$kind cwr_$kind cwrn_$kind q_$tag qb_$tag 0 $sub\n"
+    append b "* sink bias: diode-connected nfet_01v8 W=0.5 L=4 fed 5 nA\n"
+    append b "ib_$tag vdd vbn_$tag 5n\n"
+    append b "xmb_$tag vbn_$tag vbn_$tag 0 0 sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145"
+    append b " pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1\n"
+    append b "x$tag vddr_$tag $gate vbn_$tag cwr_$kind cwrn_$kind q_$tag qb_$tag 0 $sub\n"
     append b "* the canary starts holding its written '1', as calibration brings it from the code above\n"
     append b ".nodeset v(q_$tag)=[lindex $codes 0] v(qb_$tag)=0\n"
     return $b
@@ -300,10 +304,9 @@ foreach {dv n_fine} $fine_steps name {fine fine1} {
     foreach tag $tags {
         set l [dict get $stairs $tag]
         set k [first_fail $vals $tag $n]
-        if {[catch {tile::rail $l $k $n_lead [dict get $rail $tag]} r]} { fail "tile $tag ($name) $r" }
-        dict set rail $tag $r
-        # the last passing rail: the step before the first failure, or the last step
-        dict set pass $tag [lindex $l [expr {$k < 0 ? [llength $l] - 1 : $k - 1}]]
+        if {[catch {tile::refine $l $k $n_lead [dict get $rail $tag]} r]} { fail "tile $tag ($name) $r" }
+        dict set rail $tag [lindex $r 0]
+        dict set pass $tag [lindex $r 1]
     }
 }
 

@@ -57,16 +57,23 @@ proc tile::first_fail {vals tag n thr} {
     return -1
 }
 
-# The failure rail from a refinement's staircase: fine is its list of rails (n_lead codes above the
-# last passing rail, that rail, then the finer steps), k its first failing index (-1: none), coarse
-# the failure rail found before it, which stands when no finer step fails. A failure at or above the
-# last passing rail is an unsettled result and fails.
-proc tile::rail {fine k n_lead coarse} {
-    if {$k >= 0 && $k <= $n_lead} {
-        error "failed at or above its last passing code when re-run (unsettled)"
+# A refinement's result: fine is its staircase (n_lead codes above the last passing rail, that rail,
+# then the finer steps), k its first failing index (-1: none), before the failure rail found before
+# it. Returns {rail pass}: the failure rail (the first failing step; before, when none fails) and the
+# last passing rail for the next refinement (the step above the failure, or the last step). A
+# failure at the last passing rail itself, which passed before by a hair, makes that rail the failure
+# rail and leaves the last passing rail where it was; a failure at a lead code, 20 mV or more above
+# it, is an unsettled result and fails.
+proc tile::refine {fine k n_lead before} {
+    if {![string is integer -strict $k] || $k < -1 || $k >= [llength $fine]} {
+        error "not a step of the refinement: $k"
     }
-    if {$k < 0} { return $coarse }
-    return [lindex $fine $k]
+    if {$k >= 0 && $k < $n_lead} {
+        error "failed at a lead code above its last passing rail (unsettled)"
+    }
+    if {$k < 0} { return [list $before [lindex $fine end]] }
+    if {$k == $n_lead} { return [list [lindex $fine $k] [lindex $fine $k]] }
+    return [list [lindex $fine $k] [lindex $fine [expr {$k - 1}]]]
 }
 
 # A refinement's staircase: n_lead 20 mV codes (step) above the last passing rail vp, vp itself, then

@@ -1,5 +1,5 @@
 # Tests of the tile bench's measurement code (benches/tile_meas.tcl): the log reader, the first
-# failing code, a refinement's staircase and failure rail, a walk's next move and the worst category,
+# failing code, a refinement's staircase and result, a walk's next move and the worst category,
 # with known answers, both orders where unequal values are compared, and missing or garbled input,
 # which must fail. No simulation is run.
 #   tclsh tests/tile.test
@@ -81,17 +81,26 @@ test stair-2 {a garbled or negative step fails} -body {
 } -result {1 1}
 
 set fine {0.46 0.44 0.435 0.43 0.425}
-test rail-1 {the first failing finer step is the rail} -body {
-    list [tile::rail $fine 3 1 0.42] [tile::rail $fine 2 1 0.42]
-} -result {0.43 0.435}
+test refine-1 {the first failing finer step is the rail, the step above it the last pass} -body {
+    list [tile::refine $fine 3 1 0.42] [tile::refine $fine 4 1 0.42]
+} -result {{0.43 0.435} {0.425 0.43}}
 
-test rail-2 {no finer step failing: the failure rail found before stands} -body {
-    tile::rail $fine -1 1 0.42
-} -result 0.42
+test refine-2 {no finer step failing: the failure rail found before stands, the last step passes} -body {
+    tile::refine $fine -1 1 0.42
+} -result {0.42 0.425}
 
-test rail-3 {a failure at or above the last passing rail is unsettled and fails} -body {
-    list [catch {tile::rail $fine 1 1 0.42} m1] $m1 [catch {tile::rail $fine 0 1 0.42}]
+test refine-3 {a failure at the last passing rail itself makes it the rail and the last pass} -body {
+    tile::refine $fine 1 1 0.42
+} -result {0.44 0.44}
+
+test refine-4 {a failure at a lead code is unsettled and fails} -body {
+    list [catch {tile::refine $fine 0 1 0.42} m] $m [catch {tile::refine {0.48 0.46 0.44 0.435} 1 2 0.42}]
 } -match glob -result {1 *unsettled* 1}
+
+test refine-5 {an index outside the staircase or garbled fails} -body {
+    list [catch {tile::refine $fine 5 1 0.42}] [catch {tile::refine $fine -2 1 0.42}] \
+        [catch {tile::refine $fine x 1 0.42}]
+} -result {1 1 1}
 
 test walk-1 {a walk that fails after a passing code is done} -body {
     list [tile::walk_move 1 1] [tile::walk_move 4 1] [tile::walk_move 2 2]
