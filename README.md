@@ -30,7 +30,8 @@ Every row of the specification, its limit, and its figures, each with the run th
 `signoff/canary_tile.toml`). All figures are **schematic** (transistor-level netlists from the xschem
 leaves, with junction areas and estimated wire capacitance on bit lines and word lines) except where
 marked **extracted** (the canary tile, which every bench of `signoff/gladrv.toml` simulates from its
-layout) or **model** (the real-number model). Two fixed-seed mismatch samples where the row has them
+layout; the tile's schematic carries the drawn tile's wire loads) or **model** (the real-number
+model). Two fixed-seed mismatch samples where the row has them
 (seeds 1 and 2). Open rows are in `signoff/pending` with their reasons and best figures; the datasheet
 (`docs/datasheet.md`) carries the same table with the block figures beside it.
 
@@ -52,14 +53,14 @@ patterns, the other corners checkerboard only) were made on the working tree of 
 | array_leakage (held rail / 1.8 V) | at most 25 % | 23.0 (23.9 inverse) / - | not settled (-2.4 / -12.2) | 18.5 / 18.0 | - / 23.8 | 25.1 / - | schematic, tile extracted | outside CI (the runs above); open |
 | wake_time (first right word after SLEEP low) | at most 3 us (ss) | 1.705 / - | **1.706 / 1.706** | no right word | - / 1.707 | no right word | schematic, tile extracted | outside CI (the runs above); met at ss outside CI, open while retain is outside CI |
 | standby_power (tt, 27 C) | at most 4 uW | **2.358** | | | | | schematic (tile extracted), logic at transistor level | CI, bench power (met) |
-| phase_margin (10 nA / 100 nA / 1 uA, lower of BOOST off and on) | at least 45 deg | 96.6 / 97.6 / 101.8 | 96.7 / 98.1 / 102.5 | 97.7 / 98.3 / 101.7 | 96.9 / 97.8 / 101.7 | 97.1 / 98.2 / 102.4 | schematic (tile extracted) | CI of 1e08aea, bench pm (met) |
+| phase_margin (10 nA / 100 nA / 1 uA, lower of BOOST off and on) | at least 45 deg | 96.6 / 97.6 / 101.8 | 96.7 / 98.1 / 102.5 | 97.7 / 98.3 / 101.7 | 96.9 / 97.8 / 101.7 | 97.1 / 98.2 / 102.4 | schematic (tile extracted) | CI, bench pm (met) |
 | startup (rail within 10 mV of its code from a supply ramp) | at most 10 us | 2.16 | 3.03 | 1.47 | 1.86 | 2.33 | schematic (tile extracted) | CI, bench startup (met) |
-| tile_rail_extracted (category 3's failure rail under a 10 us dwell: schematic / extracted, delta) | at most 15 mV | 435 / 430, 5 | 585 / 585, 0 | 280 / 265, 15 | 390 / 385, 5 | 445 / 435, 10 | extracted | CI, bench tile (met) |
-| model_agreement (seeds 1 / 2) | at most 20 mV | 0.86 / 0.89 | 1.08 / 19.40 | 0.72 / **20.19 (missed)** | 0.14 / 2.00 | 0.86 / 1.00 | model against schematic (tile extracted) | CI of 1e08aea, bench model; open (pending) |
+| tile_rail_extracted (failure rail under a 10 us dwell, to 1 mV, in the worst of the four categories: schematic / extracted, delta (category)) | at most 15 mV | 330 / 330, 0 (all four 0) | 549 / 551, 2 (2) | 235 / 233, 2 (0) | 349 / 355, 6 (2) | 448 / 439, 9 (3) | extracted against schematic | CI, bench tile (met; every category in `docs/canary.md`) |
+| model_agreement (seeds 1 / 2) | at most 20 mV | 0.86 / 0.89 | 1.08 / 19.40 | 0.72 / **20.19 (missed)** | 0.14 / 2.00 | 0.86 / 1.00 | model against schematic (tile extracted) | CI, bench model; open (pending) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures of 1,271 checks, 0 unknown | | | | | RTL (Icarus) | CI, bench logic (met) |
 | flow_routed, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | 0 violations; setup slack 26.32 ns; hold slack 0.207 ns | | | | | routed logic, slow and fast Liberty, 5 % derate | CI, bench flow (met) |
 | entry_undershoot (the project's row, `benches/retain.toml`) | at most 10 mV | 46.8 / - | 12.2 / 0.1 | 15.5 / 0.1 | - / 16.1 | 16.1 / - | schematic, tile extracted | outside CI (the runs above); open |
-| stretch: standby_current_fast (ff, 70 C) | at most 1 uA | | | 3.623 uA (missed) | | | schematic, logic at transistor level | CI of 1e08aea, bench power (printed only) |
+| stretch: standby_current_fast (ff, 70 C) | at most 1 uA | | | 3.623 uA (missed) | | | schematic, logic at transistor level | CI, bench power (printed only) |
 | stretch: drv_tail_fit (seeds 1 / 2) | at most 10 mV | 6.36 / 11.94 | | | | | model against schematic Monte Carlo | CI, bench drvfit (printed only) |
 
 The rail of a retain run (`docs/retain_rail.png`, made by `docs/retain_plot.tcl` from run s3_tt0, before the precharge hold-off and the forced time points: tt,
@@ -73,29 +74,33 @@ write at full rail, the standby entry with its undershoot (5.1 mV), 13 us at the
 ![rail of a retain run](docs/retain_rail.png)
 
 Simulation cost (design review R8, L5): CPU-minutes of one run, from the benches' own printed CPU
-seconds in CI's run (a machine loaded with other work, which inflates them), and runs in CI:
+seconds in CI's run of commit 922fd93 (an 8-core machine with no other work; CI of 1e08aea, on a
+machine loaded with other work, gave about twice these figures for the same benches), and runs in
+CI. pm and startup print no CPU time: their figures are from CI of 1e08aea (loaded).
 
 | bench | CPU-minutes a run | runs | where |
 |---|---|---|---|
-| pm | about 2 | 15 (5 corners x 3 loads) | CI |
-| startup | about 1.5 | 5 | CI |
-| tile | about 0.5 (coarse 24 to 30 s, fine 6 s) | 5, and 5 more for each of the two planted circuit faults | CI |
+| pm | about 2 (CI of 1e08aea, loaded) | 15 (5 corners x 3 loads) | CI |
+| startup | about 1.5 (CI of 1e08aea, loaded) | 5 | CI |
+| tile | 0.55 to 0.69 (eight tiles: bracket 5 to 9 s, walk 7 to 15 s, 5 mV refinement 8 to 16 s, 1 mV 8 to 12 s) | 5 in each of the two configurations, and 5 more for each of the two planted circuit faults | CI |
 | canary tile DRC, LVS, extraction | under 0.5 | 1, and 1 for the layout fault | CI |
 | logic | under 0.1 | 1, and 1 for the logic fault | CI |
-| flow | about 11 (7 minutes of wall time on two cores) | 1 | CI |
-| power | 10.6 at tt (whole circuit 6.4, logic alone 4.2) | 2 (tt, ff) | CI |
-| model | 8.4 to 12.8 in CI of 1e08aea (7.7 to 11.7 in CI of b5dd26d, before the forced time points; tt seed 1 there: single cells 0.5, canary staircase 2.4, calibration 5.9) | 10 (5 corners x 2 seeds) | CI |
-| drvfit | about 8.5 | 2 | CI |
+| flow | 4.4 | 1 | CI |
+| power | 5.4 at tt (whole circuit 3.5, logic alone 1.9), 4.3 at ff | 2 (tt, ff) | CI |
+| model | 4.1 to 6.3 (tt seed 1: single cells 0.2, canary staircase 1.7, calibration 3.4) | 10 (5 corners x 2 seeds) | CI |
+| drvfit | 2.3 | 2 | CI |
 | retain | 17 to 23 with mismatch on a loaded machine (static sweeps 4 to 9.5, transient 13 to 17.5; runs rr_tt, rs_*: tt seed 1 4.8 + 14.1) | 12 for the rows | outside CI |
 | standby | about 33 a transient, two a corner (s3_standby) | 10 for its rows | outside CI |
 
-CI's run of commit 1e08aea on a clean clone with an empty HOME (`.ci/run`; the commits after it change
-documents and the open items' wording only) took 2,837 s of wall time on
-8 cores, and 196 CPU-minutes (user and system time of the whole run, GNU time): within CI's 200, with
-little to spare (the model bench alone about 106; CI of b5dd26d: 2,746 s and 190 CPU-minutes). It ended
+CI's run of commit 922fd93 on a clean clone with an empty HOME (`.ci/run`; the commits after it change
+documents only) took 1,498 s of wall time on 8 cores with no other work, and 101.7 CPU-minutes (user
+and system time of the whole run, GNU time): within CI's 200. The figures of every row but the tile's
+are those of CI of 1e08aea, whose run on a loaded machine took 2,837 s and 196 CPU-minutes; the tile
+bench now judges four categories to 1 mV and costs about 13 CPU-minutes over its 20 runs, against
+about 5 before on this machine, so the same load as then would bring CI near or over 200. It ended
 SIGNOFF PASS for `signoff/canary_tile.toml` (its layout fault caught by LVS) and SIGNOFF OPEN for
 `signoff/gladrv.toml` (three planted faults caught: the header's gate on vss and the header's finger
-width by tile_rail_extracted, the dropped rewrite at the hold by logic_bench); 285 own tests passed.
+width by tile_rail_extracted, the dropped rewrite at the hold by logic_bench); 300 own tests passed.
 
 Block figures (schematic, the blocks' own benches in `benches/blocks.toml`, each datasheet names its
 runs): the regulator in `docs/regulator.md`, the canary tile, detector and the canary-against-DRV spread
@@ -131,7 +136,7 @@ CI prints.
 ## Build and run
 
 ```
-make netlist      # xschem leaves to build/cells/*.spice
+make netlist      # xschem leaves to build/cells/*.spice, and the drawn tile's LVS netlist to build/cells/lvs
 make rtl          # the logic compiled for ngspice's d_cosim (Icarus)
 make synth        # the logic as sky130_fd_sc_hd cells (Yosys), SPICE for the power bench
 make layout       # the canary tile drawn by Magic into build/layout (make layout-png: its picture)

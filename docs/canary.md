@@ -11,13 +11,18 @@ VCTRL (the proposal's equation 3).
 threshold comparator (review L1). The rail_margin window is not met by any category and guard at the
 ten runs of the spread table below; no sink tried in its place gave a canary that both follows the
 array's DRV and fails within the 10 us dwell (design notes, canary items 13 to 16, and "Tracking"
-below). Every figure here is from the schematic.
+below). Every figure here is from the schematic, but those of "The drawn tile against its schematic",
+which set the extracted layout beside it. The spread, tolerance and block tables were made before
+the schematic tile carried the drawn tile's wire loads (commit 8e80ea3) and were not run again; at
+ff the wire loads lower the schematic tile's dwell failure rails by 12 to 16 mV, at the other
+corners they move them by 5 mV or less (the tile bench of commit 9880d1e on the schematic without
+and with them, `signoff sim` at each corner).
 
 ## Ports
 
 | block | ports, in order | notes |
 |---|---|---|
-| `canary_tile` | vddr vctrl vbn cwr cwr_n q qb vss | vddr: the array rail; vctrl: header gate; vbn: sink bias (gate of the regulator bias's 0.5/4 diode); cwr/cwr_n: 1.8 V write pair, cwr high = write '1'; q/qb: centre-cell storage nodes, to the detector only |
+| `canary_tile` | vddr vctrl vbn cwr cwr_n q qb vss | vddr: the array rail; vctrl: header gate; vbn: sink bias (gate of the regulator bias's 0.5/4 diode); cwr/cwr_n: 1.8 V write pair, cwr high = write '1'; q/qb: centre-cell storage nodes, to the detector only; the drawn tile's wire loads on vvc, q and qb inside |
 | `detector` | inp inn strobe fail vdd vss | fail = 1 when inn > inp - Vthr at the strobe's rising edge, held until the next strobe; no current between strobes |
 | `canary_bank` | vddr vdd vss vctrl1 vctrl2 vctrl3 vbn cwr cwr_n strobe fail0 fail1 fail2 fail3 | tile i has vctrl = 0 (vss), vctrl1..3 (40, 80, 120 mV); detector i: inp = q_i, inn = qb_i; 1 fF estimated wire on each q/qb |
 
@@ -31,6 +36,7 @@ below). Every figure here is from the schematic.
 | write PMOS M7 | pfet_01v8 0.42/0.15, gate cwr_n, vvc to q | pulls q to vvc beside the access device, whose gate goes to 1.8 V |
 | write NMOS | nfet_01v8 0.42/0.15, gate cwr, qb to vss | sized as the q-side access device, so a write's release kicks q and qb alike |
 | M7 dummy | pfet_01v8 0.42/0.15 on qb, gate cwr_n | matches M7's kick and junction on qb |
+| wire loads | 16 capacitors, 0.1 to 5.1 fF: about 12.4 fF on vvc (5.1 to vddr, 4.5 to vss, 0.8 to vbn, 0.7 to cwr, 0.4 to cwr_n, 0.3 to vctrl, 0.3 to each of q and qb), 3.1 fF on q and 3.7 fF on qb (1.1 fF between them) | the drawn tile's own: Magic's extraction of the layout, each coupling of 0.1 fF or more, rounded to 0.1 fF; without them the schematic tile failed up to 18 mV above the drawn one at ff (design notes, canary item 24); marked lvs_ignore, so the LVS netlist that `make netlist` writes leaves them out |
 
 - **Tile.** While the header can carry the sink, vvc sits a few mV under vddr; a little lower (the
   category's knee) vvc falls to tens of mV within one or two 20 mV codes. A write (cwr high, 1 us) sets
@@ -175,11 +181,37 @@ RUNS_DIR docs/canary_spread.png TITLE` from the bench's run folders (gnuplot).
 - The rails follow the header's PMOS corner, not the cell (review L1): the spread table.
 - One stored value only ('1'); R10's both-values check is not built, and would not help this tile,
   whose failure is the header's collapse and takes either value down alike.
-- Every figure here is schematic; none is from the extracted tile.
+- Every figure here is schematic, but those of the drawn tile against its schematic (next section).
 - The tile's layout (`layout/canary_tile.tcl`, `docs/canary_tile_layout.png`) is drawn against this
   first-cut schematic; `signoff/canary_tile.toml` holds its DRC, LVS and the row on the tile alone, and
-  every bench of `signoff/gladrv.toml` simulates it extracted. The tile bench's figures (failure rail
-  under a 10 us dwell, category 3, schematic and extracted) are in the README.
+  every bench of `signoff/gladrv.toml` simulates it extracted. The schematic's wire loads are the
+  drawn tile's: a redrawn tile needs them taken again from its extraction.
+
+## The drawn tile against its schematic
+
+Bench `tile` (`benches/tile.tcl`; rows tile_rail_extracted and tile_rail_alone, at most 15 mV): each
+category's failure rail under a 10 us dwell, calibration's write, dwell and 50 mV judgement, found to
+1 mV (a 60 mV bracket at ngspice's default tolerances only places a 20 mV walk at the canary
+tolerances, then 5 mV and 1 mV refinements), for the schematic tile (with its wire loads) and the
+extracted tile side by side in one deck; no mismatch. Rails in mV, schematic / extracted, and the
+difference; the row's figure is the worst of the four categories. 
+
+CI of commit 922fd93 (`signoff/gladrv.toml`; `signoff/canary_tile.toml` ran the same bench to the
+same figures). The last column: the bench of commit 9880d1e, which shared one sink-bias node among
+the four tiles of a kind, on the schematic before it carried the wire loads (`signoff sim` of bench
+tile at each corner; outside CI).
+
+| corner | category 0 (VCTRL = VSS) | category 1 (40 mV) | category 2 (80 mV) | category 3 (120 mV) | delta_mv | delta0..3 without the wire loads |
+|---|---|---|---|---|---|---|
+| tt 1.8 V 27 C | 330 / 330, 0 | 366 / 366, 0 | 399 / 399, 0 | 437 / 437, 0 | **0** | 0, 1, 4, 1 (worst 4) |
+| ss 1.62 V 0 C | 477 / 478, 1 | 513 / 514, 1 | 549 / 551, 2 | 586 / 588, 2 | **2** | 0, 3, 1, 1 (worst 3) |
+| ff 1.98 V 70 C | 235 / 233, 2 | 241 / 239, 2 | 251 / 249, 2 | 270 / 268, 2 | **2** | 18, 17, 17, 14 (worst 18) |
+| sf 1.62 V 70 C | 279 / 284, 5 | 314 / 319, 5 | 349 / 355, 6 | 385 / 391, 6 | **6** | 1, 0, 0, 1 (worst 1) |
+| fs 1.98 V 0 C | 339 / 334, 5 | 376 / 369, 7 | 412 / 406, 6 | 448 / 439, 9 | **9** | 5, 5, 5, 8 (worst 8) |
+
+The wire loads took ff from 18 to 2 mV; at sf and fs the schematic now sits 6 to 9 mV from the
+layout where it sat 1 to 8 mV without them, and what is left there was not looked into (design
+notes, canary items 24 and 28).
 
 ## Standby test (design review L2)
 

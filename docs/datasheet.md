@@ -13,14 +13,14 @@ yield analysis; J. Wang with B. Calhoun), sections 2.2, 3.2 and 3.3.
 Every figure names the run that made it and says whether it comes from the **schematic** (xschem leaves
 with junction areas, estimated wire loads on bit and word lines, hand-written levels above), the
 **extracted** layout (the canary tile, drawn in Magic, which every bench of the sign-off configuration
-simulates extracted), or the **model** (the real-number SystemVerilog model). "CI" is `make test` of the
+simulates extracted; its schematic carries the drawn tile's wire loads), or the **model** (the real-number SystemVerilog model). "CI" is `make test` of the
 commit the README names: `signoff run` on `signoff/gladrv.toml` and `signoff/canary_tile.toml`.
 
 ## Results
 
 Each locked row with its limit and its figures; the view and the run in the last columns. CI's runs
-are those of commit ce13d3f (`make test`); the runs outside CI are named in the README and the design
-notes. Open rows, with their reasons and best figures, are in `signoff/pending`.
+are those of commit 922fd93 (`make test`; every figure but the tile's is the same as in CI of
+1e08aea); the runs outside CI are named in the README and the design notes. Open rows, with their reasons and best figures, are in `signoff/pending`.
 
 | row | limit | tt | ss | ff | sf | fs | view | run |
 |---|---|---|---|---|---|---|---|---|
@@ -30,14 +30,14 @@ notes. Open rows, with their reasons and best figures, are in `signoff/pending`.
 | array_leakage (held rail / 1.8 V) | at most 25 % | 23.0 (23.9 inverse) / - | not settled (-2.4 / -12.2) | 18.5 / 18.0 | - / 23.8 | 25.1 / - | schematic, tile extracted | outside CI (the runs above); open |
 | wake_time (first right word after SLEEP low) | at most 3 us (ss) | 1.705 / - | **1.706 / 1.706** | no right word | - / 1.707 | no right word | schematic, tile extracted | outside CI (the runs above); met at ss outside CI, open while retain is outside CI |
 | standby_power (tt, 27 C) | at most 4 uW | **2.358** | | | | | schematic (tile extracted), logic at transistor level | CI, bench power (met) |
-| phase_margin (10 nA / 100 nA / 1 uA, lower of BOOST off and on) | at least 45 deg | 96.6 / 97.6 / 101.8 | 96.7 / 98.1 / 102.5 | 97.7 / 98.3 / 101.7 | 96.9 / 97.8 / 101.7 | 97.1 / 98.2 / 102.4 | schematic (tile extracted) | CI of 1e08aea, bench pm (met) |
+| phase_margin (10 nA / 100 nA / 1 uA, lower of BOOST off and on) | at least 45 deg | 96.6 / 97.6 / 101.8 | 96.7 / 98.1 / 102.5 | 97.7 / 98.3 / 101.7 | 96.9 / 97.8 / 101.7 | 97.1 / 98.2 / 102.4 | schematic (tile extracted) | CI, bench pm (met) |
 | startup (rail within 10 mV of its code from a supply ramp) | at most 10 us | 2.16 | 3.03 | 1.47 | 1.86 | 2.33 | schematic (tile extracted) | CI, bench startup (met) |
-| tile_rail_extracted (category 3's failure rail under a 10 us dwell: schematic / extracted, delta) | at most 15 mV | 435 / 430, 5 | 585 / 585, 0 | 280 / 265, 15 | 390 / 385, 5 | 445 / 435, 10 | extracted | CI, bench tile (met) |
-| model_agreement (seeds 1 / 2) | at most 20 mV | 0.86 / 0.89 | 1.08 / 19.40 | 0.72 / **20.19 (missed)** | 0.14 / 2.00 | 0.86 / 1.00 | model against schematic (tile extracted) | CI of 1e08aea, bench model; open (pending) |
+| tile_rail_extracted (failure rail under a 10 us dwell, to 1 mV, in the worst of the four categories: schematic / extracted, delta (category)) | at most 15 mV | 330 / 330, 0 (all four 0) | 549 / 551, 2 (2) | 235 / 233, 2 (0) | 349 / 355, 6 (2) | 448 / 439, 9 (3) | extracted against schematic | CI, bench tile (met; every category in `docs/canary.md`) |
+| model_agreement (seeds 1 / 2) | at most 20 mV | 0.86 / 0.89 | 1.08 / 19.40 | 0.72 / **20.19 (missed)** | 0.14 / 2.00 | 0.86 / 1.00 | model against schematic (tile extracted) | CI, bench model; open (pending) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures of 1,271 checks, 0 unknown | | | | | RTL (Icarus) | CI, bench logic (met) |
 | flow_routed, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | 0 violations; setup slack 26.32 ns; hold slack 0.207 ns | | | | | routed logic, slow and fast Liberty, 5 % derate | CI, bench flow (met) |
 | entry_undershoot (the project's row, `benches/retain.toml`) | at most 10 mV | 46.8 / - | 12.2 / 0.1 | 15.5 / 0.1 | - / 16.1 | 16.1 / - | schematic, tile extracted | outside CI (the runs above); open |
-| stretch: standby_current_fast (ff, 70 C) | at most 1 uA | | | 3.623 uA (missed) | | | schematic, logic at transistor level | CI of 1e08aea, bench power (printed only) |
+| stretch: standby_current_fast (ff, 70 C) | at most 1 uA | | | 3.623 uA (missed) | | | schematic, logic at transistor level | CI, bench power (printed only) |
 | stretch: drv_tail_fit (seeds 1 / 2) | at most 10 mV | 6.36 / 11.94 | | | | | model against schematic Monte Carlo | CI, bench drvfit (printed only) |
 
 The canary tile's own configuration (`signoff/canary_tile.toml`) ended SIGNOFF PASS in CI: zero DRC

@@ -697,3 +697,52 @@ samples are named with each. "Sample" is a fixed-seed mismatch instance.
    tile at tt (0.40 V). Not built on main: the tile's layout, LVS, the tile bench, the model's canary
    rail and the whole circuit still follow the first cut. The branch's `docs/canary_l1.md` holds the
    sizes, the table, five design failures met on the way and the attempts.
+24. **The schematic tile failed up to 18 mV above the drawn one at ff, and the tile bench did not
+   see it (tile_rail_extracted).** The bench judged category 3 alone in 5 mV steps: at ff it gave
+   15 mV, on the limit, and categories 0 to 2 were never compared. Run at every category to 1 mV
+   (commit 9880d1e, `signoff sim` of bench tile at each corner): ff 18, 17, 17, 14 mV in categories
+   0 to 3 (category 0: schematic 251, extracted 233 mV); tt 4, ss 3, sf 1, fs 8 mV. Cause: the
+   schematic carried none of the layout's wire capacitance; the extraction puts about 12 fF on the
+   centre cell's supply vvc (5.1 fF to vddr, 4.5 to vss) and 3 to 4 fF on q and qb, 1.1 fF between
+   them. The extra charge slows the cell's collapse within the dwell, so the drawn tile fails lower,
+   most where the header is fully on and leakage is highest (ff, 70 C, low VCTRL). Fix: the
+   extraction's couplings of 0.1 fF or more on vvc, q and qb as capacitors in the leaf, rounded to
+   0.1 fF and marked lvs_ignore (the LVS netlist leaves them out). After (commit 8e80ea3, same
+   runs): tt 1, ss 3, ff 2, sf 5, fs 9 mV. At sf and fs the schematic now sits 5 to 9 mV from the
+   layout where it sat 1 to 8 mV before; the rest of the difference was not looked into (the
+   candidates: the devices' junction areas as drawn, the couplings under 0.1 fF, the pins' own nets).
+25. **A refinement started on its last passing rail fails there (tile bench, four corners).** With
+   no lead code, each refinement deck began at the last passing rail from ngspice's operating point;
+   there the tiles failed at tt, ss, sf and fs where the walk had passed them ("unsettled"). Likely
+   cause, not isolated: the operating point leaves vvc settled under a steady rail, not as the walk's
+   20 mV step and write left it, and at the knee vvc needs 3 to 5 us after a step. Fix: every
+   refinement starts one code (20 mV) above its last passing rail; at ff one lead code gave the same
+   rails as two, to 1 mV.
+26. **A gmin stepping that gave up read as a failed run (tile bench, ss, fine deck).** ngspice's
+   operating point printed "Warning: Dynamic gmin stepping failed", then true gmin stepping
+   completed; the log reader took the first line as an error, and dropping the deck's nodesets did
+   not change it. Fix: the reader accepts a homotopy that gave up only when a later one completed,
+   and any other "failed" still fails the run (own tests with both cases and a later error).
+27. **Four categories cost four times the CPU of one: the tile bench's cost (attempts).** Eight tiles
+   a deck cost 4 to 5 times two: the time points (about 325 a 14 us code, 70 % at the two write
+   edges of the kit buffers) are the same, every device is evaluated at each. (a) The first
+   staircase of 31 codes at the canary tolerances with 5 mV and 1 mV refinements (lead of two
+   codes): 77 CPU-seconds at ff. (b) A 60 mV bracket at ngspice's defaults, which only places a
+   short 20 mV walk at the canary tolerances (a walk that fails at its first code starts three codes
+   higher, one that never fails lower), refinements with one lead code: 32 s with a six-code walk,
+   the same rails at ff; five codes since. (c) The KLU solver: the same q - qb to 0.01 mV on the ff
+   walk deck, 17 % less CPU in that one comparison. Device bypass saved 24 % there but moved q - qb
+   by up to 0.02 mV: not used. The bench now costs about 25 to 30 CPU-seconds a run on an idle
+   machine, twice the one-category bench's 13.
+28. **A knife-edge read as an unsettled tile, and the planted finger-width fault went uncaught (CI of
+   8e80ea3, sf).** With that fault's schematic the walk passed tile s0 at 0.300 V with q - qb of
+   50.016 mV against the 50 mV threshold; the 5 mV refinement, led in from 0.320 V, read 48.4 mV
+   there, and the bench stopped ("unsettled"): the row gave no value at sf, and the sign-off tool did
+   not count the fault as caught although every other corner missed the row. Cause: the bench took
+   any failure at or above a refinement's starting rail as unsettled; a pass by 0.02 mV is within the
+   difference of two histories. Also, the four tiles of a kind shared one sink-bias node although
+   they walk different staircases, so one tile's collapse reached another's sink. Fix: a refinement
+   that fails at its own starting rail makes that rail the failure rail (only a failure at its lead
+   code, 20 mV higher, stops the bench), and each tile has its own sink bias (commit 922fd93).
+   `signoff sim` of bench tile after it: tt 0, ss 2, ff 2, sf 6, fs 9 mV; the header-gate fault's
+   schematic 33 to 112 mV and the finger-width fault's 13 to 21 mV at every corner.

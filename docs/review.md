@@ -1,6 +1,7 @@
 # gladrv review table
 
 The findings of the design review of the plan (R1 to R10) and of the second review of the plan (S1 to S5),
+of the review of the first landed circuit (L1 to L9) and one found after them (T1),
 each with the run that closes it and its state. States: **closed** (the named run shows it), **open**
 (built, the run does not show it yet), **not built** (the part that would close it does not exist yet;
 it is listed in `signoff/pending`). Figures name their run; all are schematic unless marked.
@@ -49,3 +50,9 @@ that closes it and its state after this round. Figures name their run; all are s
 | L7 | the worst DRV is one number from a fragile sweep | the worst cell's DRV re-swept with the rest held; the two figures within 6 mV | closed at tt for what was run: the worst DRV and its re-sweep agree within 2.3 mV at tt with no mismatch (188.0 and 185.7 mV, run s3_tt0) and 1.2 mV with mismatch (312.0 and 310.8 mV, run st_mm, pass a only); ss (9.6 mV apart at 0 C, run n_ss) and the rows' mismatch runs at the other corners are open (retain outside CI) This round: at sf seed 1 and fs seed 2 the worst cell kept its state over its check sweep, and those runs failed (runs rs_sf, rs_fs): open. |
 | L8 | co-simulation errors go unread | logs free of co-simulation errors; a broken log fails the bench (own test) | built: every process's log is read and any error, "time reversal" or "behind vtime" fails a run (own tests); the lost and shifted logic events of the standby bench came from the bridges' UNKNOWN band, now a single threshold (design notes); the retain run at tt after it (s3_tt0) has a clean log This round: "time reversal" came back in one retain run (tt seed 1 before the supply-ramp fix, 8 lines; run rp_mm) and was gone in the same seed after it (run ya); XSPICE's own step tolerance removed it too but cost more (design notes). |
 | L9 | the whole circuit decides the canaries with tolerances the canary bench rejected | once per corner, the stop code at default against the canary bench's tolerances | open: the canary bench at defaults moved a category's dwell rail by up to two codes (tt, seed 1; `docs/canary.md`); the whole circuit still runs at the defaults, for its cost |
+
+## Found after the reviews
+
+| ID | finding | closed by | state |
+|---|---|---|---|
+| T1 | tile bench judged category 3 only; at ff the wire-load-free schematic failed 18 mV above the layout | every category judged; the layout's wire loads in the schematic (design notes, canary 24) | closed: 0 to 9 mV, CI of 922fd93 |
