@@ -182,7 +182,8 @@ proc write_deck {name stairs tol} {
         lappend save v(vddr_$tag) v(q_$tag) v(qb_$tag)
     }
     puts $f ".save $save"
-    # KLU: the same answers as the default solver on this deck (to 0.01 mV of q - qb), about 17 % less CPU
+    # KLU: the same q - qb as the default solver to 0.01 mV, with less CPU, on the ff walk deck
+    # (design notes, canary item 27)
     if {$tol eq "canary"} {
         puts $f "* storage nodes hold about 1 fC: the canary benches' tolerances"
         puts $f ".options klu reltol=1e-4 abstol=1e-15 chgtol=1e-17"

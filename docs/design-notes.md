@@ -707,7 +707,9 @@ samples are named with each. "Sample" is a fixed-seed mismatch instance.
    them. The extra charge slows the cell's collapse within the dwell, so the drawn tile fails lower,
    most where the header is fully on and leakage is highest (ff, 70 C, low VCTRL). Fix: the
    extraction's couplings of 0.1 fF or more on vvc, q and qb as capacitors in the leaf, rounded to
-   0.1 fF and marked lvs_ignore (the LVS netlist leaves them out). After (commit 8e80ea3, same
+   0.1 fF and marked lvs_ignore: signoff's LVS first failed on them ("the schematic holds ideal
+   elements"), so `make netlist` also writes an LVS netlist without them, which both configurations
+   match the layout against. After (commit 8e80ea3, same
    runs): tt 1, ss 3, ff 2, sf 5, fs 9 mV. At sf and fs the schematic now sits 5 to 9 mV from the
    layout where it sat 1 to 8 mV before; the rest of the difference was not looked into (the
    candidates: the devices' junction areas as drawn, the couplings under 0.1 fF, the pins' own nets).
